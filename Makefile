@@ -1,0 +1,54 @@
+# kavrelaxcco
+
+SHELL := /bin/bash
+TCLSH ?= tclsh
+CONFIG := signoff/kavrelaxcco.toml
+GENERATED := cells/resistor_array.spice cells/tap_selector.spice
+
+.PHONY: all cells run test unit signoff pending clean
+
+all: cells
+
+# Regenerate the regular netlists into build/, then compare with the committed ones
+cells: build/cells/resistor_array.spice
+
+build/cells/resistor_array.spice: tools/gen_core_arrays.tcl
+	mkdir -p build/cells
+	$(TCLSH) tools/gen_core_arrays.tcl build/cells
+
+# Frequency against current at tt
+run:
+	mkdir -p build/run
+	cd build/run && ngspice -b ../../benches/run.sp | grep -E '^(freq|current)'
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+signoff: cells
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Pending items (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
+
+test: cells
+	@passed=0; failed=0; \
+	echo "test: unit tests"; \
+	if $(TCLSH) tests/all.tcl | tee build/unit.log; then :; fi; \
+	line=$$(tail -n 1 build/unit.log); \
+	if [[ "$$line" =~ ^([0-9]+)\ passed,\ ([0-9]+)\ failed$$ ]]; then \
+	    passed=$${BASH_REMATCH[1]}; failed=$${BASH_REMATCH[2]}; \
+	else echo "test: unit summary missing"; failed=$$((failed + 1)); fi; \
+	echo "test: signoff run $(CONFIG)"; \
+	if signoff run $(CONFIG) 2>&1 | tee build/signoff.log; then \
+	    case "$$(tail -n 1 build/signoff.log)" in \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) passed=$$((passed + 1));; \
+	        *) failed=$$((failed + 1));; \
+	    esac; \
+	else failed=$$((failed + 1)); fi; \
+	$(MAKE) --no-print-directory pending; \
+	echo "$$passed passed, $$failed failed"; \
+	[ $$failed -eq 0 ]
+
+clean:
+	rm -rf build

@@ -1,0 +1,293 @@
+# Trim and drift bench procedures
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable name [file rootname [file tail $::argv0]]
+    variable figures {}
+    variable measured [dict create]
+    variable runs 0
+
+    # Deck settings
+    variable startup 6e-6
+    variable slowest 0.7
+    variable periods 12
+    variable max_step 2e-9
+    variable run_limit 20
+}
+
+source [file join $bench::root trim trim.tcl]
+source [file join $bench::root meas measure.tcl]
+
+# Report progress on stderr
+proc bench::say {text} {
+    variable name
+    puts stderr "$name: $text"
+    flush stderr
+}
+
+proc bench::setting {key} {
+    if {![info exists ::env(SIGNOFF_$key)] || $::env(SIGNOFF_$key) eq ""} {
+        error "SIGNOFF_$key is not set"
+    }
+    return $::env(SIGNOFF_$key)
+}
+
+proc bench::figure {key value} {
+    variable figures
+    lappend figures $key $value
+}
+
+proc bench::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc bench::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Read temperature and supply from a header
+proc bench::conditions {header} {
+    set text [read_text $header]
+    set result [dict create]
+    foreach {key pattern} {
+        temp {^\s*\.temp\s+(\S+)\s*$}
+        vdd {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$}
+    } {
+        set found [regexp -all -inline -line -nocase $pattern $text]
+        if {[llength $found] != 2} {
+            error "$header must hold exactly one line for $key"
+        }
+        set value [lindex $found 1]
+        if {![::measure::finite $value]} {
+            error "$header gives $key as '$value', not a number"
+        }
+        dict set result $key [expr {double($value)}]
+    }
+    if {[dict get $result vdd] <= 0} {
+        error "$header gives a supply of [dict get $result vdd] V"
+    }
+    return $result
+}
+
+# Check the header against the corner's settings
+proc bench::corner {header} {
+    set conditions [conditions $header]
+    foreach key {temp vdd} {
+        set given [setting [string toupper $key]]
+        if {![::measure::finite $given] || abs($given - [dict get $conditions $key]) > 1e-9} {
+            error "SIGNOFF_[string toupper $key] is $given but $header gives [dict get $conditions $key]"
+        }
+    }
+    set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    say [format "corner %s at %g C and %g V, seed '%s'" [setting CORNER] \
+        [dict get $conditions temp] [dict get $conditions vdd] $seed]
+    return $conditions
+}
+
+# Copy a header at another temperature and supply
+proc bench::retarget {header file temperature vdd} {
+    set lines {}
+    set replaced {temperature 0 vdd 0}
+    foreach line [split [read_text $header] \n] {
+        if {[regexp -nocase {^\s*\.temp\s} $line]} {
+            set line ".temp $temperature"
+            dict incr replaced temperature
+        } elseif {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+            set line ".param vdd=$vdd"
+            dict incr replaced vdd
+        }
+        lappend lines $line
+    }
+    dict for {key count} $replaced {
+        if {$count != 1} {
+            error "$header holds $count lines for $key where exactly one was expected"
+        }
+    }
+    set path [file join [setting DIR] $file]
+    write_text $path [join $lines \n]
+    return $path
+}
+
+# Write one deck for a code and its currents
+proc bench::deck {path title header vdd code currents} {
+    variable root
+    variable startup
+    variable slowest
+    variable periods
+    variable max_step
+    set code [::trim::code $code]
+    set top [file join $root cells kavrelaxcco.spice]
+    if {![file exists $top]} {
+        error "the top level $top is missing"
+    }
+    set level [expr {$vdd / 2.0}]
+
+    set lines [list "* $title" \
+        ".include \"[file normalize $header]\"" \
+        ".include \"[file normalize [setting NETLIST]]\"" \
+        ".include \"$top\"" \
+        "" \
+        "* supply" \
+        "vsup vdd 0 pwl(0 0 1u {vdd})" \
+        "" \
+        "* sensor" \
+        "isens 0 iin dc [format %g [lindex $currents 0]]" \
+        "rsens iin 0 100meg" \
+        "csens iin 0 2p" \
+        "" \
+        "* reference" \
+        "vref vrefs 0 0.2" \
+        "rref vrefs vref 1k" \
+        "cref vref 0 10p" \
+        "" \
+        "* trim bits"]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        if {($code >> $bit) & 1} {
+            lappend lines "vtrim$bit bit$bit 0 pwl(0 0 1u {vdd})"
+        } else {
+            lappend lines "vtrim$bit bit$bit 0 0"
+        }
+        lappend lines "rtrim$bit bit$bit trim$bit 1k"
+    }
+    lappend lines "" \
+        "xdut vdd 0 iin vref trim0 trim1 trim2 trim3 trim4 trim5 out kavrelaxcco" \
+        "cload out 0 0.2p" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "save v(out)"
+
+    # Stop after start-up and twelve periods of a part 30% slow
+    set index 0
+    foreach current $currents {
+        set stop [expr {$startup + $periods / ($slowest * $::trim::target * $current)}]
+        if {$index > 0} {
+            lappend lines "alter isens dc = [format %g $current]"
+        }
+        lappend lines \
+            [format "tran %g %.4g 0 %g" [expr {$max_step / 2}] $stop $max_step] \
+            [format "meas tran t1_%d when v(out)=%g rise=3" $index $level] \
+            [format "meas tran t2_%d when v(out)=%g rise=11" $index $level]
+        incr index
+    }
+    lappend lines ".endc" ".end" ""
+    write_text $path [join $lines \n]
+}
+
+# Lines that make a run worthless
+proc bench::faults {text} {
+    set pattern {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|unable to open|undefined parameter|no such command|is not a valid .* line|too (few|many) parameters for subcircuit}
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase $pattern $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# Simulate one code at its currents and return the frequencies
+proc bench::frequencies {label header vdd code currents} {
+    variable runs
+    variable run_limit
+    if {[incr runs] > $run_limit} {
+        error "more than $run_limit simulations were asked for"
+    }
+    set base [file join [setting DIR] $label]
+    deck $base.sp "kavrelaxcco $label, code $code" $header $vdd $code $currents
+
+    # Keep the streams apart, since a message on stderr can split a printed number.
+    set started [clock milliseconds]
+    if {[catch {exec ngspice -b $base.sp > $base.log 2> $base.err} message]} {
+        error "ngspice failed on $base.sp ($message); see $base.log"
+    }
+    set output [read_text $base.log]
+    set messages [read_text $base.err]
+    set faults [faults "$output\n$messages"]
+    if {[llength $faults]} {
+        error "ngspice reported '[lindex $faults 0]' in $base.sp; see $base.log and $base.err"
+    }
+
+    # Turn the crossings into frequencies
+    set names {}
+    for {set index 0} {$index < [llength $currents]} {incr index} {
+        lappend names t1_$index t2_$index
+    }
+    set values [::measure::figures $output $names]
+    set result {}
+    set index 0
+    foreach current $currents {
+        set first [dict get $values t1_$index]
+        set last [dict get $values t2_$index]
+        if {$last <= $first} {
+            error "crossings out of order at [format %g $current] A in $base.log"
+        }
+        lappend result [expr {8.0 / ($last - $first)}]
+        incr index
+    }
+    say [format "%s: code %d, %s, %.1f s" $label $code [describe $currents $result] \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return $result
+}
+
+proc bench::describe {currents frequencies} {
+    set parts {}
+    foreach current $currents frequency $frequencies {
+        lappend parts [format "f(%g uA) %.7g Hz" [expr {$current * 1e6}] $frequency]
+    }
+    return [join $parts ", "]
+}
+
+# Measure the 2 and 8 uA pair of a code once per trim
+proc bench::pair {label header vdd code} {
+    variable measured
+    set key [list $header $code]
+    if {![dict exists $measured $key]} {
+        dict set measured $key [frequencies ${label}_code$code $header $vdd $code {2e-6 8e-6}]
+    }
+    return [dict get $measured $key]
+}
+
+# Trim at the header's conditions
+proc bench::trim_code {label header vdd} {
+    lassign [pair $label $header $vdd 32] f2 f8
+    set predicted [::trim::predict $f2 $f8]
+    say "code $predicted predicted from code 32"
+
+    lassign [pair $label $header $vdd $predicted] f2_predicted f8_predicted
+    set exponent [::trim::exponent $f2 $f8 $predicted $f2_predicted $f8_predicted]
+    set final [::trim::refine $f2 $f8 $predicted $f2_predicted $f8_predicted]
+    say [format "code %d refined with law exponent %.4f" $final $exponent]
+
+    # Confirm against the neighbour across the target
+    set slope [::trim::slope {*}[pair $label $header $vdd $final]]
+    set neighbour [::trim::neighbour $final $slope]
+    if {$neighbour != $final} {
+        set other_slope [::trim::slope {*}[pair $label $header $vdd $neighbour]]
+        set final [::trim::nearer $final $slope $neighbour $other_slope]
+    }
+    set gain_error [::measure::gain_error_pct {*}[pair $label $header $vdd $final]]
+    say [format "code %d kept, gain error %.4f %%" $final $gain_error]
+    return [dict create code $final gain_error_pct $gain_error]
+}
+
+# Run a bench body and print its figures only when every step passed
+proc bench::main {body} {
+    variable figures
+    variable name
+    set started [clock milliseconds]
+    if {[catch {uplevel #0 $body} message]} {
+        puts stderr "$name: failed: $message"
+        exit 1
+    }
+    foreach {key value} $figures {
+        puts "$key = $value"
+    }
+    say [format "done in %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    exit 0
+}

@@ -1,0 +1,79 @@
+* Bias loop gain at trim codes 0 and 63
+.include "../cells/kavrelaxcco.spice"
+
+* Supply and references
+vsup vdd 0 {vdd}
+vrefs vrefs 0 0.2
+rref vrefs vref 1k
+cref vref 0 10p
+
+* Sensor
+isens 0 iin dc 5u
+rsens iin 0 100meg
+csens iin 0 2p
+
+* Trim bits, code 0 first
+vbits bits 0 0
+rtrim0 bits trim0 1k
+rtrim1 bits trim1 1k
+rtrim2 bits trim2 1k
+rtrim3 bits trim3 1k
+rtrim4 bits trim4 1k
+rtrim5 bits trim5 1k
+
+* Top level with the sense line opened for Tian's two injections
+xbias vdd 0 vref senseamp force rptat itail ilevel vr0 flag bias
+xcore vdd 0 cap vr vr0 sensetap force rptat itail ilevel flag steer pa pb trim0 trim1 trim2 trim3 trim4 trim5 core
+xinput iin steer 0 input_mirror
+xbuffer vdd 0 pa pb out output_buffer
+cload out 0 0.2p
+vinject sensetap senseamp dc 0 ac 1
+iinject 0 sensetap dc 0 ac 0
+
+.control
+save v(sensetap) v(vdd) i(vinject)
+
+* Code 0
+op
+let supplyNow = v(vdd)
+set supply = "$&supplyNow"
+ac dec 20 10 1g
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 20 10 1g
+let vx1 = ac1.v(sensetap)
+let ix1 = ac1.i(vinject)
+let vx2 = ac2.v(sensetap)
+let ix2 = ac2.i(vinject)
+let loopgain = -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
+let gaindb = db(loopgain)
+let phasedeg = cph(loopgain) * 180 / pi
+meas ac unity0 when gaindb=0
+meas ac phase0 find phasedeg at=unity0
+let margin = 180 + phase0
+echo "unity_hz = $&unity0"
+echo "phase_margin_deg = $&margin"
+
+* Code 63
+alter vbits dc = $supply
+alter @vinject[acmag] = 1
+alter @iinject[acmag] = 0
+op
+ac dec 20 10 1g
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 20 10 1g
+let vx1 = ac3.v(sensetap)
+let ix1 = ac3.i(vinject)
+let vx2 = ac4.v(sensetap)
+let ix2 = ac4.i(vinject)
+let loopgain = -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
+let gaindb = db(loopgain)
+let phasedeg = cph(loopgain) * 180 / pi
+meas ac unity63 when gaindb=0
+meas ac phase63 find phasedeg at=unity63
+let margin = 180 + phase63
+echo "unity_hz = $&unity63"
+echo "phase_margin_deg = $&margin"
+.endc
+.end

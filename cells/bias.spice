@@ -1,0 +1,125 @@
+* kavrelaxcco bias loop: PTAT beta multiplier, Miller OTA + NMOS follower (I_T = V_REF/R_bias), PMOS output mirrors, start-up flag
+*
+* Ports
+*   vdd, vss  supply 1.62 to 1.98 V
+*   vref      OTA + input (LVT PMOS gate), 0.2 V, no DC current
+*   sense     OTA - input, Kelvin tap of the R_bias string through the tap selector (no DC current)
+*   force     follower source, top of the 200-unit R_bias string
+*   rptat     source of the beta-multiplier K-array; R_PTAT = 60 res_high_po units (w=1.41 l=9.2) from rptat to vss,
+*             placed in the core's resistor array: I_PTAT = n*UT*ln(8)/R_PTAT * 4 = 1.9 uA at 27 C
+*   itail     sources 7*I_T + I_PTAT (5.35 uA at tt, code 32) into a node at 0.4 to 0.7 V
+*   ilevel    sources (7*I_T + I_PTAT)/2 into a node at 0.6 to 1.0 V
+*   ifvf      sources (7*I_T + I_PTAT)/2 into a node at 0.5 to 0.8 V
+*   flag      high while the bias comes up, low once I_T is in range and the OTA is out of slewing, plus about 0.3 to 0.8 us
+*
+* Units: Ic = I_PTAT/4 (0.475 uA at 27 C) is the beta-multiplier branch current; PTAT unit PMOS w=1 l=4 carries Ic.
+*        I_T half-unit PMOS w=0.5 l=4 carries I_T/2 (two form the diode, 14 / 7 / 7 feed itail / ilevel / ifvf).
+*        Ratios come from repeated identical units, never from one wide device.
+* Nodes worth probing: pb (beta-multiplier PMOS gate), nb (beta-multiplier NMOS gate), og (OTA output = follower gate),
+*        o1 (OTA first-stage output), tail (OTA tail), pt (I_T mirror gate), cmpf (I_T comparator), bsn (tail boost, active low),
+*        sd (start-up detector), fy (flag delay node).
+* Supply current at tt, 1.8 V, code 32: 14.2 uA including the 10.7 uA delivered at itail, ilevel and ifvf.
+.subckt bias vdd vss vref sense force rptat itail ilevel ifvf flag
+*
+* ---- beta multiplier (weak inversion, K = 8), Ic = I_PTAT/4 per branch ----
+xmn1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ core NMOS diode, one unit of the K=8 pair; W/L=4 keeps 0.47 uA in weak inversion, 4 um2 keeps nb light for start-up
+xmn2_0 nk nb rptat vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ core K-array unit 1/8, identical to xmn1 so K=8 is set by unit count
+xmn2_1 nk nb rptat vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ core K-array unit 2/8, identical to xmn1 so K=8 is set by unit count
+xmn2_2 nk nb rptat vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ core K-array unit 3/8, identical to xmn1 so K=8 is set by unit count
+xmn2_3 nk nb rptat vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ core K-array unit 4/8, identical to xmn1 so K=8 is set by unit count
+xmn2_4 nk nb rptat vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ core K-array unit 5/8, identical to xmn1 so K=8 is set by unit count
+xmn2_5 nk nb rptat vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ core K-array unit 6/8, identical to xmn1 so K=8 is set by unit count
+xmn2_6 nk nb rptat vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ core K-array unit 7/8, identical to xmn1 so K=8 is set by unit count
+xmn2_7 nk nb rptat vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ core K-array unit 8/8, identical to xmn1 so K=8 is set by unit count
+xmnk pb nc nk vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode: holds the K-array drains (nk) near 0.25 V so their DIBL does not move I_PTAT with vdd
+xmkbp nc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6.72 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Ic/4 into the cascode bias (W/L a quarter of the PTAT unit)
+xmkbn1 nc nc nkb vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode bias diode, upper half of a W/L=0.42/20 stack: sits about 0.25 V above the core Vgs
+xmkbn2 nkb nc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode bias diode, lower half (stack avoids the l=20 model bin)
+xmp1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core PMOS diode = PTAT unit; l=4 for ratio accuracy, W/L=1/4 leaves pb above 0.36 V at ss/1.62 V
+xmp2 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core PMOS mirror, 1:1 with xmp1
+*
+* ---- start-up: inject into nb/nc until a copy of the core current charges sd; no static current afterwards ----
+xmsd sd pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.68 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ run detector, Ic copy (W/L of the PTAT unit) charges sd once the core conducts
+xcsd sd vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF hold: keeps sd at vss through the supply ramp so the injectors are on
+xmsi nb sd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injector into nb while sd is low; Vsg=0 once running
+xmsi2 nc sd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injector into the cascode bias so the cascode conducts at start
+*
+* ---- OTA: LVT PMOS pair, NMOS mirror load, NMOS second stage, Miller C with poly nulling R ----
+xmtl tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail current Ic (PTAT unit W/L), short l is fine for a tail
+xminp o1 vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ input + (vref); LVT for tail headroom at 1.62 V/-40 C, 200 um2 for offset, n-well at vdd keeps Cgb off the tail
+xminm dm sense tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ input - (sense); matched to xminp
+xmldo o1 dm vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, 32 um2; W/L=0.5 keeps Vgs low so the pair stays saturated at ff/125 C
+xmldd dm dm vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load diode, matched to xmldo
+xmnc og o1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ second stage: 2 Ic at the load current density (W/L 4x) for low systematic offset
+xmpc og pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second-stage current source 2 Ic (W/L twice the PTAT unit)
+xccc og cz sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ Miller capacitor 0.45 pF: loop crossover 0.8 to 1.5 MHz
+xrz0 cz rz1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ nulling resistor segment 1/5, 250 kOhm total; poly tracks R_PTAT (and so 1/gm of the second stage) over corners
+xrz1 rz1 rz2 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ nulling resistor segment 2/5, 250 kOhm total; poly tracks R_PTAT (and so 1/gm of the second stage) over corners
+xrz2 rz2 rz3 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ nulling resistor segment 3/5, 250 kOhm total; poly tracks R_PTAT (and so 1/gm of the second stage) over corners
+xrz3 rz3 rz4 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ nulling resistor segment 4/5, 250 kOhm total; poly tracks R_PTAT (and so 1/gm of the second stage) over corners
+xrz4 rz4 o1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ nulling resistor segment 5/5, 250 kOhm total; poly tracks R_PTAT (and so 1/gm of the second stage) over corners
+xmf pt og force vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower; LVT keeps og low enough for the second stage at ss/1.62 V
+*
+* ---- start-up tail boost: +4 Ic while the sense-side input carries less than Ic/4 (tail not yet charged, or sense far above vref) ----
+xmtbs tbo pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost source 4 Ic (W/L 4x the PTAT unit)
+xmtbw tail bsn tbo vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ boost switch, on while bsn is low
+xmtdn tbn dm vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the sense-side pair current (matched to xmldd)
+xmran tbn pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6.72 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reference Ic/4: tbn goes high when the copy falls below it
+xmtip bsn tbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bsn inverter
+xmtin bsn tbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bsn inverter
+*
+* ---- I_T mirror: follower drain current into a PMOS diode of two half-units, outputs sum I_T and PTAT units ----
+xmpd1 pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I_T diode half-unit 1/2; l=4 for ratio accuracy, W/L=1/8 keeps pt above force at ss/1.62 V
+xmpd2 pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I_T diode half-unit 2/2
+xmti_0 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 1/14 (7 I_T)
+xmti_1 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 2/14 (7 I_T)
+xmti_2 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 3/14 (7 I_T)
+xmti_3 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 4/14 (7 I_T)
+xmti_4 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 5/14 (7 I_T)
+xmti_5 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 6/14 (7 I_T)
+xmti_6 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 7/14 (7 I_T)
+xmti_7 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 8/14 (7 I_T)
+xmti_8 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 9/14 (7 I_T)
+xmti_9 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 10/14 (7 I_T)
+xmti_10 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 11/14 (7 I_T)
+xmti_11 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 12/14 (7 I_T)
+xmti_12 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 13/14 (7 I_T)
+xmti_13 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 14/14 (7 I_T)
+xmtp_0 itail pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ itail PTAT unit 1/4 (I_PTAT)
+xmtp_1 itail pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ itail PTAT unit 2/4 (I_PTAT)
+xmtp_2 itail pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ itail PTAT unit 3/4 (I_PTAT)
+xmtp_3 itail pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ itail PTAT unit 4/4 (I_PTAT)
+xmli_0 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 1/7 (3.5 I_T)
+xmli_1 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 2/7 (3.5 I_T)
+xmli_2 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 3/7 (3.5 I_T)
+xmli_3 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 4/7 (3.5 I_T)
+xmli_4 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 5/7 (3.5 I_T)
+xmli_5 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 6/7 (3.5 I_T)
+xmli_6 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 7/7 (3.5 I_T)
+xmlp_0 ilevel pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ilevel PTAT unit 1/2 (I_PTAT/2)
+xmlp_1 ilevel pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ilevel PTAT unit 2/2 (I_PTAT/2)
+xmfi_0 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 1/7 (3.5 I_T)
+xmfi_1 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 2/7 (3.5 I_T)
+xmfi_2 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 3/7 (3.5 I_T)
+xmfi_3 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 4/7 (3.5 I_T)
+xmfi_4 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 5/7 (3.5 I_T)
+xmfi_5 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 6/7 (3.5 I_T)
+xmfi_6 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 7/7 (3.5 I_T)
+xmfp_0 ifvf pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ifvf PTAT unit 1/2 (I_PTAT/2)
+xmfp_1 ifvf pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ifvf PTAT unit 2/2 (I_PTAT/2)
+*
+* ---- flag: (I_T/2 copy > Ic/8) AND (boost off), then a current-starved delay and two inverters ----
+xmcfp cmpf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I_T/2 copy (one half-unit)
+xmcfn cmpf nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold Ic/8 (W/L 1/8 of xmn1): trips at 15 to 40 % of the final I_T over corners and codes
+xccf cmpf vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF hold: keeps cmpf low (not settled) during the supply ramp
+xmyp1 fy cmpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay node pull-up while I_T is low
+xmyp2 fy bsn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay node pull-up while the tail boost is on
+xmyn1 fy cmpf yd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay discharge enable (I_T in range)
+xmyn2 yd1 bsn yd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay discharge enable (boost off)
+xmyd yd nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ delay discharge current about Ic/8
+xcy fy vdd sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF to vdd: sets the 0.3 to 0.8 us delay and holds fy high during the ramp
+xmz1p fz fy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ flag buffer 1
+xmz1n fz fy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ flag buffer 1
+xmz2p flag fz vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flag buffer 2, drives one NMOS switch gate
+xmz2n flag fz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ flag buffer 2
+.ends bias
