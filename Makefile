@@ -2,6 +2,7 @@
 
 SHELL := /bin/bash
 TCLSH ?= tclsh
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/kavrelaxcco.toml
 GENERATED := cells/resistor_array.spice cells/tap_selector.spice
 
@@ -19,7 +20,8 @@ build/cells/resistor_array.spice: tools/gen_core_arrays.tcl
 # Frequency against current at tt
 run:
 	mkdir -p build/run
-	cd build/run && ngspice -b ../../benches/run.sp | grep -E '^(freq|current)'
+	printf '.lib %s tt\n.param vdd=1.8\n.temp 27\n' "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" > build/run/header.spice
+	cd build/run && ngspice -b ../../benches/run.sp 2>&1 | grep -E '^current_ua'
 
 unit:
 	$(TCLSH) tests/all.tcl

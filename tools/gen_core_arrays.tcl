@@ -10,9 +10,10 @@ set eqUnits 13
 set ptatUnits 60
 set cellDir [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join [file dirname [info script]] .. cells]}]
 
-proc unit {name a b} {
+# One unit is about 2.4 kOhm; every resistor of the core is a string of such units so they match
+proc unit {name a b reason} {
     global unitW unitL
-    return "xr$name $a $b vss sky130_fd_pr__res_high_po w=$unitW l=$unitL"
+    return "xr$name $a $b vss sky130_fd_pr__res_high_po w=$unitW l=$unitL   \$ $reason"
 }
 
 proc write_file {path lines} {
@@ -41,30 +42,30 @@ proc string_node {n} {
 
 lappend lines "" "* R_bias string from vss to force"
 for {set n 1} {$n <= $stringUnits} {incr n} {
-    lappend lines [unit bias$n [string_node [expr {$n - 1}]] [string_node $n]]
+    lappend lines [unit bias$n [string_node [expr {$n - 1}]] [string_node $n] "one of 200, so adjacent taps differ by under 0.6% of R_bias"]
 }
 
 lappend lines "" "* R_eq from vr to vr0"
 for {set n 1} {$n <= $eqUnits} {incr n} {
     set low [expr {$n == 1 ? "vr0" : "e[expr {$n - 1}]"}]
     set high [expr {$n == $eqUnits ? "vr" : "e$n"}]
-    lappend lines [unit eq$n $low $high]
+    lappend lines [unit eq$n $low $high "13 units keep the threshold resistance and its capacitance small for a short delay"]
 }
 
 lappend lines "" "* R_PTAT from rptat to vss"
 for {set n 1} {$n <= $ptatUnits} {incr n} {
     set low [expr {$n == 1 ? "vss" : "p[expr {$n - 1}]"}]
     set high [expr {$n == $ptatUnits ? "rptat" : "p$n"}]
-    lappend lines [unit ptat$n $low $high]
+    lappend lines [unit ptat$n $low $high "60 units set the PTAT share of the tail current"]
 }
 lappend lines ".ends resistor_array"
 write_file [file join $cellDir resistor_array.spice] $lines
 
 # Tap selector
-proc mos {name type d g s b w l} {
+proc mos {name type d g s b w l reason} {
     set area [format %.3f [expr {$w * 0.29}]]
     set perim [format %.2f [expr {2 * ($w + 0.29)}]]
-    return "x$name $d $g $s $b sky130_fd_pr__${type} w=$w l=$l nf=1 ad=$area as=$area pd=$perim ps=$perim"
+    return "x$name $d $g $s $b sky130_fd_pr__${type} w=$w l=$l nf=1 ad=$area as=$area pd=$perim ps=$perim   \$ $reason"
 }
 
 set bits 6
@@ -79,10 +80,10 @@ set lines [list "* Kelvin tap selector" \
 
 lappend lines "" "* Bit buffers, select and its inverse"
 for {set bit 0} {$bit < $bits} {incr bit} {
-    lappend lines [mos invn$bit nfet_01v8 bn$bit trim$bit vss vss 0.42 0.15]
-    lappend lines [mos invp$bit pfet_01v8 bn$bit trim$bit vdd vdd 0.84 0.15]
-    lappend lines [mos bufn$bit nfet_01v8 b$bit bn$bit vss vss 0.42 0.15]
-    lappend lines [mos bufp$bit pfet_01v8 b$bit bn$bit vdd vdd 0.84 0.15]
+    lappend lines [mos invn$bit nfet_01v8 bn$bit trim$bit vss vss 0.42 0.15 "minimum size, the bits are static"]
+    lappend lines [mos invp$bit pfet_01v8 bn$bit trim$bit vdd vdd 0.84 0.15 "twice the NMOS width for even edges"]
+    lappend lines [mos bufn$bit nfet_01v8 b$bit bn$bit vss vss 0.42 0.15 "minimum size, the bits are static"]
+    lappend lines [mos bufp$bit pfet_01v8 b$bit bn$bit vdd vdd 0.84 0.15 "twice the NMOS width for even edges"]
 }
 
 # Halve the tap list at each level, bit 0 first
@@ -95,8 +96,8 @@ for {set bit 0} {$bit < $bits} {incr bit} {
         set out [expr {$pairs == 1 ? "sense" : "m${bit}_$j"}]
         set low [lindex $inputs [expr {2 * $j}]]
         set high [lindex $inputs [expr {2 * $j + 1}]]
-        lappend lines [mos pass${bit}_${j}l nfet_01v8 $low bn$bit $out vss 0.42 0.15]
-        lappend lines [mos pass${bit}_${j}h nfet_01v8 $high b$bit $out vss 0.42 0.15]
+        lappend lines [mos pass${bit}_${j}l nfet_01v8 $low bn$bit $out vss 0.42 0.15 "minimum size, it carries no DC current (Kelvin sense)"]
+        lappend lines [mos pass${bit}_${j}h nfet_01v8 $high b$bit $out vss 0.42 0.15 "minimum size, it carries no DC current (Kelvin sense)"]
         lappend outputs $out
     }
     set inputs $outputs

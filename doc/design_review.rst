@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers had only the
+specification and the plan, worked concrete cases by hand from the plan's values and
+the PDK model files, and reported faults they could show with a failing case. Nothing
+was simulated in that review. The plan was then revised, and the circuits follow the
+revised plan. A second reading of the revised plan raised four more cases (S1 to S4),
+which were then checked by the shortest simulation that shows each.
+
+The last column names the run that covers each finding and whether that run has been
+made. A run named "sweep at tt" is ``signoff sim signoff/kavrelaxcco.toml sweep
+--corner tt`` on the schematic.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The switching delay was counted once per half period. The ramp overshoots for the
+       one-way delay and must come back, so each half period grows by twice that delay.
+       With 4 ns one way, the 2 to 8 uA slope fell 9.2% instead of 4.8%.
+     - serious
+     - t_d is the extra time of each half period, twice the one-way delay, with a
+       budget of 4 ns.
+     - sweep (nonlinearity) at tt: made, 2.2% against 1.5%, because the one-way delay
+       is about 10 ns (see S1). Model bench delay measurement: not built yet.
+   * - R2
+     - Code 32 was centred without the delay. At ss_cold with high capacitance, code 63
+       reached only +0.2 to +0.9%, so a sample 1% slow could not be trimmed.
+     - serious
+     - V_HYST near 0.38 V at code 32, set by unit counts.
+     - convert at tt: made, -16.2% untrimmed. trim at tt: made, the target needs a code
+       above 63, so the row is open (see S1).
+   * - R3
+     - V_r ran into the supply at 125 C and 1.62 V, because V_r0 sat at vdd/2.
+     - serious
+     - V_r0 is a replica of M1's V_GS plus the tail's saturation voltage, buffered by a
+       flipped voltage follower.
+     - Built in the level block. drift at 125 C and 1.62 V: not made yet.
+   * - R4
+     - The PTAT share was sized against the temperature slope of V_od alone.
+     - serious
+     - The share is sized for dV_sw/dT = (dV_od/dT)/(1 - 2nU_T/V_sw).
+     - drift at every corner: not made yet.
+   * - R5
+     - One fit at code 32 could not pick the code to 0.75%.
+     - serious
+     - The procedure refits the law from a second measurement and checks the neighbour
+       across the target. The sensor shunt is 100 MOhm. Ratios f(8)/f(2) outside (1, 4)
+       are refused.
+     - tcltest suite (trim.test, 34 cases): passing. trimmed_gain_mismatch: not met yet.
+   * - R6
+     - Switches in the R_bias current path broke the step and span limits at ff_hot.
+     - serious
+     - Kelvin-sensed taps through a binary tree of NMOS pass gates that carry no DC
+       current.
+     - trimlaw at tt: made, step 0.592%, span -18.9% and +18.3%.
+   * - R7
+     - The delay budget left out the parasitic capacitance of the threshold resistors.
+     - serious
+     - R_eq is 13 units with about 20 fF, m = 7, C_r under 60 fF.
+     - Built. The delay is still about 10 ns one way (see S1).
+   * - R8
+     - The sensor pin charged to about 12 V at power-up.
+     - serious
+     - The input mirror has a self-biased low-voltage cascode that conducts with no
+       supply.
+     - startup at tt: made, pin peak 0.83 V at 10 uA.
+   * - R9
+     - Start-up at ss_cold had 0.3 us of margin.
+     - moderate
+     - The capacitor is held at V_r0 while the start-up flag is up.
+     - startup at tt: made, 3.25 us. Other corners: not made yet.
+   * - R10
+     - The drift budget added up to exactly 2.0% and left out terms.
+     - serious
+     - Budget redone with the corrected PTAT share, the 100 MOhm shunt and a 0.3%
+       reserve.
+     - drift at every corner: not made yet.
+   * - R11
+     - Shot noise of the M3/M4 mirror puts 1.1 to 2.1 mV rms on V_r high, over 1,400 ppm
+       of period at 10 uA.
+     - moderate
+     - None that keeps the delay. The row stays a stretch row.
+     - jitter at tt: made, 3.8 mV rms on V_r and an estimate of 6,700 ppm.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Regeneration starts at zero growth rate at each threshold, so the one-way delay
+       is several times the 2 ns budget, and no row holds t_d.
+     - serious
+     - Still open. The core alone (ideal bias currents) shows about 10 ns one way at
+       8 uA, and trimming the wire loads, M3/M4, M5/M6 and M7/M8 moved it by under
+       1 ns. The remaining levers change the plan (more threshold current with a
+       smaller R_eq, or a threshold shift that cancels the delay), so they wait for
+       their own review.
+     - convert and sweep at tt: made. A t_d row: not built yet, listed as pending.
+   * - S2
+     - M3 is diode-connected, so M4's V_SD moves with the supply while M3's does not,
+       and mirror gain A moves by about 1.8% with 0.5 um channels.
+     - serious
+     - Still open. M3/M4 keep 0.5 um channels for speed. The drift bench will show the
+       size of it.
+     - drift at 1.62 and 1.98 V: not made yet.
+   * - S3
+     - The V_r0 follower is a feedback loop whose stability is never shown.
+     - serious
+     - Still open. The follower's output moves by about 20 mV when the R_eq current
+       switches, with some ringing at the edge. No loop-gain bench breaks it yet.
+     - A follower loop bench: not built yet, listed as pending.
+   * - S4
+     - M2 has no drain headroom under a standard-threshold diode M3 at 1.62 V.
+     - serious
+     - M3, M4 and M13 are pfet_01v8_lvt. M2 keeps about 0.5 V of V_DS
+       with V_r high (0.52 V, tt and 1.8 V, from the operating point of the jitter bench).
+     - ss_cold at 1.62 V and code 63: not made yet.

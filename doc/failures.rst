@@ -1,0 +1,73 @@
+Design failures
+===============
+
+Each entry is a failure met while the first circuit was designed at tt, with its cause
+and the fix that went in. Figures are from ``signoff sim`` at tt on the schematic unless
+another run is named.
+
+Open
+----
+
+Switching delay far above its budget
+   The ramp overshoots each threshold by about 10 to 11 ns one way, so each period grows
+   by about 48 to 52 ns instead of the 8 ns the budget allows. The untrimmed gain error at
+   code 32 is -16.2% (convert at tt), the nonlinearity is 2.2% of full scale against
+   1.5% (sweep at tt), and the trim needs a code near 83 where the bus ends at 63 (trim
+   at tt). Cause: regeneration in the threshold pair starts from zero growth rate at each
+   threshold and the tail current is small. A core bench with ideal bias currents shows
+   the same delay, and changing the wire loads or the sizes of M3/M4, M5/M6 and M7/M8
+   moved it by less than 1 ns each. Fix: not made. Both candidate fixes (more threshold
+   current with a smaller R_eq, or a threshold shift proportional to I_C that cancels the
+   delay) change the architecture and need their own design review first.
+
+V_r0 steps when the R_eq current switches
+   V_r0 moves by about 20 mV at each threshold edge, about 2.6% of the voltage across
+   R_eq, where the level should hold it within 0.5%. Cause: the flipped voltage follower
+   has too little loop gain at the edge rate. Fix: not made. The follower's loop is not
+   benched yet.
+
+Fixed
+-----
+
+Floating V_mid
+   The steering pair did not switch. Cause: V_mid was a port of the level block that
+   was not wired to the steering block, so the gate of M5 floated. Fix: the core wires
+   V_mid from the level block to the steering pair.
+
+NMOS follower out of headroom
+   The first V_r0 follower was an NMOS flipped voltage follower. With V_r0 near 0.5 V it
+   had no drain-source voltage left for its current source at 1.8 V. Fix: a PMOS
+   follower, whose sink sits below V_r0.
+
+V_mid above the top of V_r
+   V_mid came out above V_r high, so M5 could never take the current from M6. Fix: V_mid
+   is half the tail current (2.7 uA) through 111 kOhm of res_high_po above V_r0, which
+   puts it about 0.3 V over V_r0 and inside the swing of V_r.
+
+Level offset of 90 mV
+   V_r0 sat about 90 mV off its replica. Cause: the PMOS replica diode had its well on vdd
+   and its drain and source in the wrong order, so body effect shifted its gate-source
+   voltage away from that of the follower. Fix: each PMOS of the level block has its well
+   at its own source, and the terminal order was corrected.
+
+R_PTAT too small
+   The first bias cell had 15 units of R_PTAT. The beta-multiplier current goes as
+   1/R_PTAT, so its PTAT share of the tail current came out about four times the 1.9 uA
+   of the plan's operating point. Fix: R_PTAT is 60 units.
+
+Vectors lost between transient runs
+   The convert bench printed a gain from stale or missing values. Cause: ngspice keeps
+   each transient in its own plot, so a vector made after the first run is not seen after
+   the second. Fix: the bench redefines its threshold vector after each run and carries
+   the 2 uA result in a shell variable.
+
+Noise printed too small
+   The jitter estimate first came out about the square root of the right value. Cause:
+   ngspice's integrated output noise is already in volts rms, and the bench took its
+   square root again. Fix: the bench uses the integrated noise as it is.
+
+Frequency sweep printed one current
+   ``make run`` printed a frequency for the first current alone. Cause: the sweep set the
+   source with a unit suffix built from a loop variable, which ngspice did not take. Fix:
+   the bench computes the current in amperes with ``let`` and sets the source from that
+   vector.
