@@ -1,0 +1,120 @@
+# kavrelaxcco
+
+kavrelaxcco is a trimmed current-to-frequency converter for SKY130. It turns a sensor
+current of 1 to 10 uA into a square wave at a nominal 625 kHz/uA (6.25 MHz at full
+scale), from a 1.62 to 1.98 V supply over -40 to 125 C. It is a Piskarev multivibrator: a
+2 pF MIM capacitor is charged and discharged by the sensor current through a
+charge-steering pair, and a source-coupled threshold pair turns the ramp around at two
+levels V_HYST apart. V_HYST is set by reference-ratio hysteresis: the threshold current is
+V_REF/R_bias, a PMOS mirror of gain 4 drives it into R_eq, and the swing is a ratio of
+res_high_po unit counts times the 0.2 V reference. A 6-bit trim bus selects the R_bias tap.
+
+This is a first cut. Every block is transistors and simulated at the three corners, but the
+converter misses several rows of the specification (see the results below and
+`signoff/pending`). Nothing is drawn yet.
+
+## Block diagram
+
+```
+              vref   trim5..0
+               |        |
+        +------+--------+------------------------------+
+        | bias: Miller OTA, beta-multiplier source,     |
+        | NMOS follower into the R_bias string          |
+        +--+-------------+-------------+----------------+
+           | sense/force | m*I_T+I_PTAT| level bias
+        +--+-------------+-------------+----------------------------------+
+        | core                                                            |
+        |  resistor_array (R_bias 200 units, R_eq 13, R_PTAT 60)          |
+        |  tap_selector (64-to-1 Kelvin tree)                             |
+        |  level (V_r0 replica and follower, V_mid)                       |
+        |  threshold (M1/M2, mirror gain 4 into R_eq) --- pa, pb ---------+--> output_buffer --> out
+        |  steering (M5/M6, charge mirror M7/M8, precharge), 2 pF cap     |
+        +-----------------------------+-----------------------------------+
+                                      | steer
+  iin --> input_mirror (1:1, self-biased cascode) 
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| iin | input | sensor current, 1 to 10 uA into the pin |
+| vref | input | 0.2 V reference, drives an OTA gate |
+| trim5 .. trim0 | input | trim code, CMOS levels, static; a higher code gives a higher frequency |
+| out | output | square wave, rated into 0.2 pF |
+
+## Results
+
+Figures from `signoff run signoff/kavrelaxcco.toml` on the schematic (no layout is
+extracted yet), with estimated wire loads. Corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C,
+1.62 V, high R and C) and ff_hot (ff, 125 C, 1.98 V, low R and C).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_typical, untrimmed gain error at code 32 | ±18% | -16.2% | | | met |
+| function, the same at every corner | ±18% | -16.2% | -2.2% | -22.1% | missed at ff_hot |
+| trimmed_gain | ±0.75% | | | | not measured, the trim target lies above code 63 |
+| trimmed_gain_mismatch | ±0.75% | | | | 3 of 30 runs trimmed |
+| drift | ±2% | | | | not measured, needs a trim first |
+| nonlinearity | ≤ 1.5% | 2.13% | 2.26% | 2.41% | missed |
+| duty_cycle, 1 and 10 uA | 45 to 55% | 47.3, 48.4% | 50.8, 50.7% | 42.9, 46.0% | missed at ff_hot |
+| phase_margin, codes 0 and 63 | ≥ 60 deg | 69.3, 76.2 | 74.3, 83.3 | 61.8, 65.2 | met |
+| startup | ≤ 5 us | 3.25 us | 2.96 us | 3.07 us | met |
+| bias_startup | ≤ 5 us | 1.12 us | 1.27 us | 1.01 us | met |
+| supply_current at 10 uA, less I_C | ≤ 60 uA | 37.0 uA | | | met |
+| trim_step | ≤ 0.6% | 0.592% | 0.593% | 0.594% | met |
+| trim_span, below and above | ≥ 18% | 18.9, 18.3% | 18.9, 18.3% | 18.9, 18.4% | met |
+| model_agreement | ±1% | | | | not built |
+| jitter (stretch, estimate from .noise) | ≤ 500 ppm | 6,796 | 5,592 | 7,083 | missed |
+| model_nonlinearity (stretch) | ≤ 0.75% | | | | not built |
+
+The project adds rows of its own on the threshold circuit's headroom (benches/headroom.sp).
+The main open problem is that the hysteresis window widens with the ramp rate, so the gain
+falls with current and the trim target lies outside the bus. `doc/failures.rst` and
+`doc/design_review.rst` give the cases and what covers each.
+
+## Using it
+
+You need ngspice 45, tclsh 8.6 with tcltest, the sky130A PDK under `PDK_ROOT` (default
+`/opt/pdk`), GNU make and the `signoff` command, which judges every row of the
+specification. Set up and check the converter with two commands:
+
+```
+make run     # simulates the converter at tt and prints frequency against current
+make test    # runs the tcltest suite and the whole signoff run, then prints signoff/pending
+```
+
+`make test` is the command that CI calls (`.ci/run`). To work on one bench at one corner,
+run for example `signoff sim signoff/kavrelaxcco.toml sweep --corner tt`.
+
+### Trimming
+
+The trim procedure is `trim/trim.tcl` (package `trim`). Measure the frequency at 2 and 8 uA
+at code 32 and call `trim::predict f2 f8`, which returns the code whose 2 to 8 uA slope is
+nearest 625 kHz/uA. Measure again at that code and call `trim::refine`, then confirm with
+`trim::neighbour` and `trim::nearer` at the code and its neighbour across the target.
+Non-finite or non-positive frequencies, a ratio f(8)/f(2) outside (1, 4) and a code off 0
+to 63 are refused with an error, never answered with a code. `benches/trim.tcl` runs the
+whole procedure in simulation.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | one SPICE subcircuit a file; resistor_array and tap_selector are written by tools/gen_core_arrays.tcl |
+| benches | ngspice decks, Tcl command benches and their post-processing scripts |
+| meas, trim | frequency, duty, best-fit and trim-law measurements, and the trim procedure |
+| tests | tcltest suite, its cases, and the planted faults |
+| signoff | the configuration, the locked limits and the pending list |
+| doc | design review and design failures |
+
+## CI
+
+`.ci/run` installs Tcl and tcllib where missing, checks for ngspice, make, signoff and the
+PDK, and runs `make test`. Its last line is 'N passed, N failed'. A whole signoff run took
+8 minutes of wall time on 8 cores (run of 2026-12-25); the tcltest suite takes under a
+second.
+
+`signoff` is a tool this project needs. Only SIGNOFF PASS is signed off.
