@@ -109,28 +109,43 @@ Second reading
      - Regeneration starts at zero growth rate at each threshold, so the one-way delay
        is several times the 2 ns budget, and no row holds t_d.
      - serious
-     - Still open. The core alone (ideal bias currents) shows about 10 ns one way at
-       8 uA, and trimming the wire loads, M3/M4, M5/M6 and M7/M8 moved it by under
-       1 ns. The remaining levers change the plan (more threshold current with a
-       smaller R_eq, or a threshold shift that cancels the delay), so they wait for
-       their own review.
+     - Confirmed. Measured from the static threshold, the delay is about 10.5 ns one way:
+       in a transient at tt the ramp turns at 0.845 V and 1.206 V at 2 uA but at 0.800 V
+       and 1.225 V at 8 uA. Only 2 to 3 ns of it lies after the ramp crosses V_r. The core
+       alone (ideal bias currents) shows the same delay, and the wire loads and the sizes
+       of M3/M4, M5/M6 and M7/M8 each moved it by under 1 ns. Still open: the remaining
+       levers (more threshold current with a smaller R_eq, or a threshold shift that
+       cancels the delay) change the plan, so they wait for their own review.
      - convert and sweep at tt: made. A t_d row: not built yet, listed as pending.
    * - S2
      - M3 is diode-connected, so M4's V_SD moves with the supply while M3's does not,
        and mirror gain A moves by about 1.8% with 0.5 um channels.
      - serious
-     - Still open. M3/M4 keep 0.5 um channels for speed. The drift bench will show the
-       size of it.
-     - drift at 1.62 and 1.98 V: not made yet.
+     - Confirmed, and larger than the case says. From 1.62 to 1.98 V at tt and code 32
+       the V_r swing grows 16.1%. A block run of the threshold circuit (capacitor held
+       low) splits it into 14.8% from the M4 to M3 current ratio and 1.1% from the tail
+       current. M4 has only 0.33 V of V_SD at 1.62 V. Wider M3/M4 (8 um) left the ratio
+       change at 16%, and a cascode that drags M3's drain down to V_r cut it to 8.9%
+       while it added a second stable state and cost M2 50 mV of headroom, so it was not
+       taken. Still open: the fix needs M3's drain held at V_r by feedback or lower V_r
+       levels, which goes with S1.
+     - Row swing_supply of the headroom bench: made at tt (16.1%) and ss_cold (17.8%),
+       listed as pending. drift: not made yet.
    * - S3
      - The V_r0 follower is a feedback loop whose stability is never shown.
      - serious
-     - Still open. The follower's output moves by about 20 mV when the R_eq current
-       switches, with some ringing at the edge. No loop-gain bench breaks it yet.
-     - A follower loop bench: not built yet, listed as pending.
+     - Confirmed. The follower's output impedance at tt is 1.0 kOhm at 1 kHz with the
+       R_eq current on and 2.0 kOhm with it off, against the 155 Ohm (0.5% of R_eq) the
+       plan asks, and it peaks at 10 kOhm (250 MHz) and 26 kOhm (112 MHz), which points to
+       a poorly damped loop. V_r0 moves by 26 mV between the two states and rings at each
+       edge. Still open: a follower loop bench is not built yet.
+     - An AC run of V_r0's output impedance at tt: made. A follower loop bench: not built
+       yet, listed as pending.
    * - S4
      - M2 has no drain headroom under a standard-threshold diode M3 at 1.62 V.
      - serious
-     - M3, M4 and M13 are pfet_01v8_lvt. M2 keeps about 0.5 V of V_DS
-       with V_r high (0.52 V, tt and 1.8 V, from the operating point of the jitter bench).
-     - ss_cold at 1.62 V and code 63: not made yet.
+     - M3, M4 and M13 are pfet_01v8_lvt. At ss_cold and 1.62 V M2 keeps 0.196 V of
+       V_DS at code 0 and 0.309 V at code 63, with the whole tail (headroom bench). The
+       row asks for 0.2 V, so code 0 at ss_cold is 4 mV short and listed.
+     - Rows m2_headroom, tail_headroom, m4_headroom and steering_headroom of the
+       headroom bench: made at tt and ss_cold, every corner in the signoff run.

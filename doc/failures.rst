@@ -9,16 +9,28 @@ Open
 ----
 
 Switching delay far above its budget
-   The ramp overshoots each threshold by about 10 to 11 ns one way, so each period grows
-   by about 48 to 52 ns instead of the 8 ns the budget allows. The untrimmed gain error at
-   code 32 is -16.2% (convert at tt), the nonlinearity is 2.2% of full scale against
-   1.5% (sweep at tt), and the trim needs a code near 83 where the bus ends at 63 (trim
-   at tt). Cause: regeneration in the threshold pair starts from zero growth rate at each
-   threshold and the tail current is small. A core bench with ideal bias currents shows
-   the same delay, and changing the wire loads or the sizes of M3/M4, M5/M6 and M7/M8
-   moved it by less than 1 ns each. Fix: not made. Both candidate fixes (more threshold
-   current with a smaller R_eq, or a threshold shift proportional to I_C that cancels the
-   delay) change the architecture and need their own design review first.
+   The hysteresis window widens with the ramp rate. In a transient at tt the ramp turns
+   around at 0.845 V and 1.206 V at 2 uA but at 0.800 V and 1.225 V at 8 uA, a window of
+   0.362 V against 0.425 V. That is the effect of a delay of about 10.5 ns one way
+   measured from the static threshold, where the plan allows 2 ns. The untrimmed gain
+   error at code 32 is -16.2% (convert at tt), the nonlinearity is 2.1% of full scale
+   against 1.5% (sweep at tt), and the trim needs code 81 where the bus ends at 63 (trim
+   at tt). Cause: regeneration in the threshold loop starts from zero growth rate at the
+   fold of its transfer curve, so V_r drifts slowly for several nanoseconds before it
+   falls fast. Only 2.0 ns (low) and 2.8 ns (high) pass between the crossing of the ramp
+   with V_r and the turn of the ramp. A core bench with ideal bias currents shows the same
+   delay, and changing the wire loads or the sizes of M3/M4, M5/M6 and M7/M8 moved it by
+   less than 1 ns each. Fix: not made. Both candidate fixes (more threshold current with
+   a smaller R_eq, or a threshold shift proportional to I_C that cancels the delay) change
+   the architecture and need their own design review first.
+
+Mirror gain spread with mismatch
+   In the trim bench's ten mismatch samples at tt the trim target ranges from code 67 to
+   code 120, a spread of about 30% of gain. Cause: M3 and M4 are 2 um by 0.5 um devices in
+   weak inversion, where a threshold mismatch of a few millivolts moves their current
+   ratio by several percent, and V_HYST follows the mirror gain about 1.5 times. Fix: not
+   made. The mirror needs far more area, a higher overdrive or resistor degeneration,
+   each of which costs speed or headroom, so it is taken up with the switching delay.
 
 V_r0 steps when the R_eq current switches
    V_r0 moves by about 20 mV at each threshold edge, about 2.6% of the voltage across
