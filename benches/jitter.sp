@@ -22,7 +22,7 @@ rtrim5 vdd trim5 1k
 
 * Hold the ramp below the lower threshold, so V_r rests high as it does while charging
 xbias vdd 0 vref sense force rptat itail ilevel vr0 flag bias
-xcore vdd 0 cap vr vr0 sense force rptat itail ilevel flag steer pa pb trim0 trim1 trim2 trim3 trim4 trim5 core
+xcore vdd 0 cap vr vr0 sense force rptat itail ilevel flag steer pa pb trim0 trim1 trim2 trim3 trim4 trim5 fb fb core
 xinput iin steer 0 input_mirror
 xbuffer vdd 0 pa pb out output_buffer
 cload out 0 0.2p

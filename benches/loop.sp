@@ -23,7 +23,7 @@ rtrim5 bits trim5 1k
 
 * Top level with the sense line opened for Tian's two injections
 xbias vdd 0 vref senseamp force rptat itail ilevel vr0 flag bias
-xcore vdd 0 cap vr vr0 sensetap force rptat itail ilevel flag steer pa pb trim0 trim1 trim2 trim3 trim4 trim5 core
+xcore vdd 0 cap vr vr0 sensetap force rptat itail ilevel flag steer pa pb trim0 trim1 trim2 trim3 trim4 trim5 fb fb core
 xinput iin steer 0 input_mirror
 xbuffer vdd 0 pa pb out output_buffer
 cload out 0 0.2p

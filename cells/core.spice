@@ -6,9 +6,11 @@
 .include "resistor_array.spice"
 .include "tap_selector.spice"
 
-.subckt core vdd vss cap vr vr0 sense force rptat itail ilevel flag steer pa pb trim0 trim1 trim2 trim3 trim4 trim5
+.subckt core vdd vss cap vr vr0 sense force rptat itail ilevel flag steer pa pb trim0 trim1 trim2 trim3 trim4 trim5 fbo fbi
+
+* The follower's feedback node leaves the core in two halves, which the top level joins, so a testbench can break that loop
 xthreshold vdd vss cap vr itail pa pb threshold
-xlevel vdd vss vr0 vmid ilevel itail level
+xlevel vdd vss vr0 vmid ilevel itail fbo fbi level
 xsteering vdd vss cap vr vmid vr0 steer flag steering
 xarray vss force vr vr0 rptat tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34

@@ -134,13 +134,17 @@ Second reading
    * - S3
      - The V_r0 follower is a feedback loop whose stability is never shown.
      - serious
-     - Confirmed. The follower's output impedance at tt is 1.0 kOhm at 1 kHz with the
-       R_eq current on and 2.0 kOhm with it off, against the 155 Ohm (0.5% of R_eq) the
-       plan asks, and it peaks at 10 kOhm (250 MHz) and 26 kOhm (112 MHz), which points to
-       a poorly damped loop. V_r0 moves by 26 mV between the two states and rings at each
-       edge. Still open: a follower loop bench is not built yet.
-     - An AC run of V_r0's output impedance at tt: made. A follower loop bench: not built
-       yet, listed as pending.
+     - Confirmed. The first follower's output impedance at tt was 1.0 kOhm at 1 kHz with
+       the R_eq current on and 2.0 kOhm with it off, against the 155 Ohm (0.5% of R_eq)
+       the plan asks, and peaked at 26 kOhm near 112 MHz. Fixed: the level block now has
+       an NMOS common-gate error amplifier, a source follower into the shunt and split
+       compensation. Its loop is opened at the shunt gate, which the core brings out as
+       two ports. At tt the loop has 67 and 71 degrees of phase margin and the output
+       impedance is 26 and 60 Ohm at 1 kHz. Above the loop's crossover the impedance
+       rises to 5.4 and 8.4 kOhm, so the plan's bound up to 100 MHz is still missed;
+       it would take about 10 pF on V_r0.
+     - follower bench (rows follower_phase_margin, follower_impedance_low and
+       follower_impedance): made at tt, every corner in the signoff run.
    * - S4
      - M2 has no drain headroom under a standard-threshold diode M3 at 1.62 V.
      - serious

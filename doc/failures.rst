@@ -32,14 +32,44 @@ Mirror gain spread with mismatch
    made. The mirror needs far more area, a higher overdrive or resistor degeneration,
    each of which costs speed or headroom, so it is taken up with the switching delay.
 
+Mirror gain spread with mismatch
+   In the trim bench's ten mismatch samples at tt the trim target ranges from code 67 to
+   code 120, a spread of about 30% of gain. Cause: M3 and M4 are 2 um by 0.5 um devices in
+   weak inversion, where a threshold mismatch of a few millivolts moves their current
+   ratio by several percent, and V_HYST follows the mirror gain about 1.5 times. Fix: not
+   made. The mirror needs far more area, a higher overdrive or resistor degeneration,
+   each of which costs speed or headroom, so it is taken up with the switching delay.
+
 V_r0 steps when the R_eq current switches
    V_r0 moves by about 20 mV at each threshold edge, about 2.6% of the voltage across
    R_eq, where the level should hold it within 0.5%. Cause: the flipped voltage follower
    has too little loop gain at the edge rate. Fix: not made. The follower's loop is not
    benched yet.
 
+Duty cycle at 1 uA, hot
+   At ff_hot and 1 uA the duty cycle is 42.9% (sweep at ff_hot). Cause: M8 has about
+   1 V of V_SD while the diode M7 has a few hundred millivolts, and in weak inversion at
+   125 C the 1 um channels let the drain voltage move the current, so the capacitor
+   charges faster than it discharges. In a run at ff_hot and 1 uA, M7/M8 of 8 um by 2 um
+   gave 47.4% (16 um by 4 um: 48.2%) against 44.1% for the present devices, but the
+   larger gates slow the charge mirror, and the untrimmed gain error at tt fell to -18.9%
+   (-29.5%). Fix: not made, since it trades against the switching delay.
+
 Fixed
 -----
+
+V_r0 follower with little loop gain
+   The first V_r0 level was a PMOS flipped voltage follower. Its output impedance at tt was
+   1.0 kOhm at 1 kHz with the R_eq current on and 2.0 kOhm with it off, where 155 Ohm
+   (0.5% of R_eq) is wanted, and it peaked at 26 kOhm near 112 MHz. V_r0 moved by 26 mV
+   between the two states and rang at each edge. Cause: the follower transistor had only
+   about 0.12 V of V_SD, and a 0.5 um lvt PMOS has an intrinsic gain near 15, while a
+   longer one has no gate headroom at ss and -40 C. Fix: an NMOS common-gate error
+   amplifier with its source at V_r0 and its gate one V_GS above the replica, an NMOS
+   source follower driving the shunt, and 0.2 pF of compensation split between Miller and
+   ground. Miller compensation alone left a phase dip to about 20 degrees near 20 MHz.
+   The follower bench gives 26 and 60 Ohm at 1 kHz and 67 and 71 degrees of phase margin
+   at tt.
 
 Floating V_mid
    The steering pair did not switch. Cause: V_mid was a port of the level block that
@@ -49,7 +79,8 @@ Floating V_mid
 NMOS follower out of headroom
    The first V_r0 follower was an NMOS flipped voltage follower. With V_r0 near 0.5 V it
    had no drain-source voltage left for its current source at 1.8 V. Fix: a PMOS
-   follower, whose sink sits below V_r0.
+   follower, whose sink sits below V_r0. That follower was later replaced too (see V_r0
+   follower with little loop gain).
 
 V_mid above the top of V_r
    V_mid came out above V_r high, so M5 could never take the current from M6. Fix: V_mid
@@ -59,8 +90,9 @@ V_mid above the top of V_r
 Level offset of 90 mV
    V_r0 sat about 90 mV off its replica. Cause: the PMOS replica diode had its well on vdd
    and its drain and source in the wrong order, so body effect shifted its gate-source
-   voltage away from that of the follower. Fix: each PMOS of the level block has its well
-   at its own source, and the terminal order was corrected.
+   voltage away from that of the follower. Fix: each PMOS of the level block had its well
+   at its own source, and the terminal order was corrected. The present level block has
+   no PMOS replica.
 
 R_PTAT too small
    The first bias cell had 15 units of R_PTAT. The beta-multiplier current goes as
