@@ -9,13 +9,13 @@ Open
 ----
 
 Switching delay far above its budget
-   The hysteresis window widens with the ramp rate. In a transient at tt the ramp turns
-   around at 0.845 V and 1.206 V at 2 uA but at 0.800 V and 1.225 V at 8 uA, a window of
-   0.362 V against 0.425 V. That is the effect of a delay of about 10.5 ns one way
-   measured from the static threshold, where the plan allows 2 ns. The untrimmed gain
-   error at code 32 is -16.2% (convert at tt), the nonlinearity is 2.1% of full scale
-   against 1.5% (sweep at tt), and the trim needs code 81 where the bus ends at 63 (trim
-   at tt). Cause: regeneration in the threshold loop starts from zero growth rate at the
+   The hysteresis window widens with the ramp rate. In a transient at tt with the first
+   level block the ramp turns around at 0.845 V and 1.206 V at 2 uA but at 0.800 V and
+   1.225 V at 8 uA, a window of 0.362 V against 0.425 V. That is the effect of a delay of
+   about 10.5 ns one way measured from the static threshold, where the plan allows 2 ns.
+   With the present level block the untrimmed gain error at code 32 is -14.6% (convert at
+   tt), the nonlinearity is 2.3% of full scale against 1.5% (sweep at tt), and the trim
+   needs code 76 where the bus ends at 63 (trim at tt). Cause: regeneration in the threshold loop starts from zero growth rate at the
    fold of its transfer curve, so V_r drifts slowly for several nanoseconds before it
    falls fast. Only 2.0 ns (low) and 2.8 ns (high) pass between the crossing of the ramp
    with V_r and the turn of the ramp. A core bench with ideal bias currents shows the same
@@ -25,16 +25,16 @@ Switching delay far above its budget
    the architecture and need their own design review first.
 
 Mirror gain spread with mismatch
-   In the trim bench's ten mismatch samples at tt the trim target ranges from code 67 to
-   code 120, a spread of about 30% of gain. Cause: M3 and M4 are 2 um by 0.5 um devices in
+   In the trim bench's ten mismatch samples at tt the trim target ranges from code 68 to
+   code 105, and two samples refuse the fit, a spread of more than 20% of gain. Cause: M3 and M4 are 2 um by 0.5 um devices in
    weak inversion, where a threshold mismatch of a few millivolts moves their current
    ratio by several percent, and V_HYST follows the mirror gain about 1.5 times. Fix: not
    made. The mirror needs far more area, a higher overdrive or resistor degeneration,
    each of which costs speed or headroom, so it is taken up with the switching delay.
 
 Mirror gain spread with mismatch
-   In the trim bench's ten mismatch samples at tt the trim target ranges from code 67 to
-   code 120, a spread of about 30% of gain. Cause: M3 and M4 are 2 um by 0.5 um devices in
+   In the trim bench's ten mismatch samples at tt the trim target ranges from code 68 to
+   code 105, and two samples refuse the fit, a spread of more than 20% of gain. Cause: M3 and M4 are 2 um by 0.5 um devices in
    weak inversion, where a threshold mismatch of a few millivolts moves their current
    ratio by several percent, and V_HYST follows the mirror gain about 1.5 times. Fix: not
    made. The mirror needs far more area, a higher overdrive or resistor degeneration,
@@ -45,6 +45,13 @@ V_r0 steps when the R_eq current switches
    R_eq, where the level should hold it within 0.5%. Cause: the flipped voltage follower
    has too little loop gain at the edge rate. Fix: not made. The follower's loop is not
    benched yet.
+
+Gain falls at 125 C
+   At ff_hot the gain at 5 uA, trimmed at 27 C and 1.8 V, falls by 33.6% at 125 C and
+   1.62 V and by 44.8% at 125 C and 1.98 V, and rises by 15.9% at -40 C and 1.62 V (drift
+   bench, the only corner where the trim is in range). The supply part matches the V_r
+   swing's dependence on the supply (about 16% from 1.62 to 1.98 V, headroom bench). The
+   temperature part is not analysed yet. Fix: not made.
 
 Duty cycle at 1 uA, hot
    At ff_hot and 1 uA the duty cycle is 42.9% (sweep at ff_hot). Cause: M8 has about

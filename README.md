@@ -27,7 +27,7 @@ converter misses several rows of the specification (see the results below and
         | core                                                            |
         |  resistor_array (R_bias 200 units, R_eq 13, R_PTAT 60)          |
         |  tap_selector (64-to-1 Kelvin tree)                             |
-        |  level (V_r0 replica and follower, V_mid)                       |
+        |  level (V_r0 replica and common-gate follower, V_mid)            |
         |  threshold (M1/M2, mirror gain 4 into R_eq) --- pa, pb ---------+--> output_buffer --> out
         |  steering (M5/M6, charge mirror M7/M8, precharge), 2 pF cap     |
         +-----------------------------+-----------------------------------+
@@ -47,32 +47,45 @@ converter misses several rows of the specification (see the results below and
 
 ## Results
 
-Figures from `signoff run signoff/kavrelaxcco.toml` on the schematic (no layout is
-extracted yet), with estimated wire loads. Corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C,
+Figures from one whole `signoff run signoff/kavrelaxcco.toml` of 2026-12-25, on the
+schematic (no layout is extracted yet) with estimated wire loads. Corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C,
 1.62 V, high R and C) and ff_hot (ff, 125 C, 1.98 V, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, untrimmed gain error at code 32 | ±18% | -16.2% | | | met |
-| function, the same at every corner | ±18% | -16.2% | -2.2% | -22.1% | missed at ff_hot |
-| trimmed_gain | ±0.75% | | | | not measured, the trim target lies above code 63 |
-| trimmed_gain_mismatch | ±0.75% | | | | 3 of 30 runs trimmed |
-| drift | ±2% | | | | not measured, needs a trim first |
-| nonlinearity | ≤ 1.5% | 2.13% | 2.26% | 2.41% | missed |
-| duty_cycle, 1 and 10 uA | 45 to 55% | 47.3, 48.4% | 50.8, 50.7% | 42.9, 46.0% | missed at ff_hot |
+| function_typical, untrimmed gain error at code 32 | ±18% | -14.6% | | | met |
+| function, the same at every corner | ±18% | -14.6% | -6.8% | -17.4% | met |
+| trimmed_gain | ±0.75% | refused | refused | -0.10% | missed, the trim target lies above code 63 |
+| trimmed_gain_mismatch, 10 samples | ±0.75% | none trimmed | none trimmed | 4 trimmed, -0.10 to +0.18% | missed |
+| drift, -40 and 125 C, 1.62 and 1.98 V | ±2% | not measured | not measured | -44.8 to +15.9% | missed |
+| nonlinearity | ≤ 1.5% | 2.32% | 2.23% | 2.70% | missed |
+| duty_cycle, 1 and 10 uA | 45 to 55% | 47.0, 47.0% | 49.7, 49.8% | 42.3, 44.7% | missed at ff_hot |
 | phase_margin, codes 0 and 63 | ≥ 60 deg | 69.3, 76.2 | 74.3, 83.3 | 61.8, 65.2 | met |
-| startup | ≤ 5 us | 3.25 us | 2.96 us | 3.07 us | met |
-| bias_startup | ≤ 5 us | 1.12 us | 1.27 us | 1.01 us | met |
-| supply_current at 10 uA, less I_C | ≤ 60 uA | 37.0 uA | | | met |
+| startup | ≤ 5 us | 3.25 us | 2.73 us | 3.02 us | met |
+| bias_startup | ≤ 5 us | 1.11 us | 1.27 us | 1.01 us | met |
+| supply_current at 10 uA, less I_C | ≤ 60 uA | 46.4 uA | | | met |
 | trim_step | ≤ 0.6% | 0.592% | 0.593% | 0.594% | met |
 | trim_span, below and above | ≥ 18% | 18.9, 18.3% | 18.9, 18.3% | 18.9, 18.4% | met |
 | model_agreement | ±1% | | | | not built |
-| jitter (stretch, estimate from .noise) | ≤ 500 ppm | 6,796 | 5,592 | 7,083 | missed |
+| jitter (stretch, estimate from .noise) | ≤ 500 ppm | 6,845 | 5,832 | 7,659 | missed |
 | model_nonlinearity (stretch) | ≤ 0.75% | | | | not built |
 
-The project adds rows of its own on the threshold circuit's headroom (benches/headroom.sp).
+The project adds rows of its own on the threshold circuit and the V_r0 follower:
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| m2_headroom, V_DS of M2, codes 0 and 63, corner supply and 1.62 V | ≥ 0.2 V | 0.377 V | 0.278 V | 0.489 V | met |
+| tail_headroom | ≥ 0.15 V | 0.535 V | 0.463 V | 0.636 V | met |
+| m4_headroom, V_SD of M4 with V_r at its top | ≥ 0.2 V | 0.328 V | 0.349 V | 0.305 V | met |
+| steering_headroom, across the input mirror at 10 uA | ≥ 0.3 V | 0.451 V | 0.380 V | 0.553 V | met |
+| swing_supply, V_r swing from 1.62 to 1.98 V | ±0.2% | 13.5% | 15.0% | 16.0% | missed |
+| follower_phase_margin, R_eq current on and off | ≥ 60 deg | 70.7, 67.2 | 72.8, 70.0 | 69.2, 64.8 | met |
+| follower_impedance_low, at 1 kHz | ≤ 155 Ohm | 26, 60 | 37, 69 | 26, 65 | met |
+| follower_impedance, 1 kHz to 100 MHz | ≤ 155 Ohm | 5,373, 8,408 | 5,466, 8,322 | 5,144, 8,479 | missed |
+
 The main open problem is that the hysteresis window widens with the ramp rate, so the gain
-falls with current and the trim target lies outside the bus. `doc/failures.rst` and
+falls with current and the trim target lies outside the bus at tt and ss_cold. The drift
+at 125 C and the V_r swing's dependence on the supply are the next largest. `doc/failures.rst` and
 `doc/design_review.rst` give the cases and what covers each.
 
 ## Using it
