@@ -49,5 +49,9 @@ echo "freq_8u = $&freq8"
 let gain = (freq8 - $freq2) / 6e-6 / 625e9
 let gain_error = (gain - 1) * 100
 echo "gain_error_pct = $&gain_error"
+
+* Take the switching delay as the extra time of each half period, from T = 2*C*V_HYST/I + 2*t_d
+let delay = (8 / freq8 - 2 / $freq2) / 12 * 1e9
+echo "delay_ns = $&delay"
 .endc
 .end

@@ -123,7 +123,8 @@ Second reading
        of M3/M4, M5/M6 and M7/M8 each moved it by under 1 ns. Still open: the remaining
        levers (more threshold current with a smaller R_eq, or a threshold shift that
        cancels the delay) change the plan, so they wait for their own review.
-     - convert and sweep at tt: made. A t_d row: not built yet, listed as pending.
+     - Row switching_delay of the convert bench, the extra time of each half period from
+       the 2 and 8 uA periods: made at tt, 25.7 ns against 4 ns, listed as pending.
    * - S2
      - M3 is diode-connected, so M4's V_SD moves with the supply while M3's does not,
        and mirror gain A moves by about 1.8% with 0.5 um channels.
