@@ -124,7 +124,8 @@ Second reading
        levers (more threshold current with a smaller R_eq, or a threshold shift that
        cancels the delay) change the plan, so they wait for their own review.
      - Row switching_delay of the convert bench, the extra time of each half period from
-       the 2 and 8 uA periods: made at tt, 25.7 ns against 4 ns, listed as pending.
+       the 2 and 8 uA periods: made at every corner, 23.3 to 27.5 ns against 4 ns,
+       listed as pending.
    * - S2
      - M3 is diode-connected, so M4's V_SD moves with the supply while M3's does not,
        and mirror gain A moves by about 1.8% with 0.5 um channels.

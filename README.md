@@ -82,8 +82,10 @@ The project adds rows of its own on the threshold circuit and the V_r0 follower:
 | follower_phase_margin, R_eq current on and off | ≥ 60 deg | 70.7, 67.2 | 72.8, 70.0 | 69.2, 64.8 | met |
 | follower_impedance_low, at 1 kHz | ≤ 155 Ohm | 26, 60 | 37, 69 | 26, 65 | met |
 | follower_impedance, 1 kHz to 100 MHz | ≤ 155 Ohm | 5,373, 8,408 | 5,466, 8,322 | 5,144, 8,479 | missed |
+| switching_delay, extra time of each half period from the 2 and 8 uA periods | ≤ 4 ns | 25.7 ns | 23.3 ns | 27.5 ns | missed |
 
-The main open problem is that the hysteresis window widens with the ramp rate, so the gain
+The main open problem is that the hysteresis window widens with the ramp rate (the
+switching_delay row), so the gain
 falls with current and the trim target lies outside the bus at tt and ss_cold. The drift
 at 125 C and the V_r swing's dependence on the supply are the next largest. `doc/failures.rst` and
 `doc/design_review.rst` give the cases and what covers each.
@@ -125,9 +127,9 @@ whole procedure in simulation.
 
 ## CI
 
-`.ci/run` installs Tcl and tcllib where missing, checks for ngspice, make, signoff and the
-PDK, and runs `make test`. Its last line is 'N passed, N failed'. A whole signoff run took
-8 minutes of wall time on 8 cores (run of 2026-12-25); the tcltest suite takes under a
-second.
+`.ci/run` installs Tcl, ngspice, make and patch where they are missing, checks for signoff
+and the PDK, and runs `make test`. Its last line is 'N passed, N failed'. On a clean clone
+with 8 cores it took 9 minutes of wall time (run of 2026-12-25), nearly all of it the
+signoff run; the tcltest suite takes under a second.
 
 `signoff` is a tool this project needs. Only SIGNOFF PASS is signed off.
