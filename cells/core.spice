@@ -7,9 +7,9 @@
 .include "tap_selector.spice"
 
 .subckt core vdd vss cap vr vr0 sense force rptat itail ilevel flag steer pa pb trim0 trim1 trim2 trim3 trim4 trim5 fbo fbi
+xthreshold vdd vss cap vr itail pa pb threshold
 
 * The follower's feedback node leaves the core in two halves, which the top level joins, so a testbench can break that loop
-xthreshold vdd vss cap vr itail pa pb threshold
 xlevel vdd vss vr0 vmid ilevel itail fbo fbi level
 xsteering vdd vss cap vr vmid vr0 steer flag steering
 xarray vss force vr vr0 rptat tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15

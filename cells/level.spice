@@ -34,7 +34,7 @@ xmss1 fbo tgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=
 xmss2 fbo tgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Shunt, sinks the R_eq current
-* fbo and fbi are one net in the core and are split only for the loop-gain testbench.
+* fbo and fbi are joined at the top level and stay apart only in the follower's loop-gain testbench.
 xmf2 vr0 fbi vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32    $ 8 to 30 uA at a low V_GS, wider loads the follower
 
 * Steering reference, 0.3 V over vr0
