@@ -42,21 +42,21 @@ proc string_node {n} {
 
 lappend lines "" "* R_bias string from vss to force"
 for {set n 1} {$n <= $stringUnits} {incr n} {
-    lappend lines [unit bias$n [string_node [expr {$n - 1}]] [string_node $n] "one of 200, so adjacent taps differ by under 0.6% of R_bias"]
+    lappend lines [unit bias$n [string_node [expr {$n - 1}]] [string_node $n] "one of $stringUnits, so adjacent taps differ by under 0.6% of R_bias"]
 }
 
 lappend lines "" "* R_eq from vr to vr0"
 for {set n 1} {$n <= $eqUnits} {incr n} {
     set low [expr {$n == 1 ? "vr0" : "e[expr {$n - 1}]"}]
     set high [expr {$n == $eqUnits ? "vr" : "e$n"}]
-    lappend lines [unit eq$n $low $high "13 units keep the threshold resistance and its capacitance small for a short delay"]
+    lappend lines [unit eq$n $low $high "$eqUnits units keep the threshold resistance and its capacitance small for a short delay"]
 }
 
 lappend lines "" "* R_PTAT from rptat to vss"
 for {set n 1} {$n <= $ptatUnits} {incr n} {
     set low [expr {$n == 1 ? "vss" : "p[expr {$n - 1}]"}]
     set high [expr {$n == $ptatUnits ? "rptat" : "p$n"}]
-    lappend lines [unit ptat$n $low $high "60 units set the PTAT share of the tail current"]
+    lappend lines [unit ptat$n $low $high "$ptatUnits units set the PTAT share of the tail current"]
 }
 lappend lines ".ends resistor_array"
 write_file [file join $cellDir resistor_array.spice] $lines
