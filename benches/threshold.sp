@@ -1,0 +1,92 @@
+* Threshold circuit: static thresholds, one-way delays and the V_r0 step
+.include "../cells/kavrelaxcco.spice"
+
+* Supply and references
+vsup vdd 0 pwl(0 0 1u {vdd})
+vrefs vrefs 0 0.2
+rref vrefs vref 1k
+cref vref 0 10p
+
+* Code 32
+vhigh high 0 pwl(0 0 1u {vdd})
+rtrim0 0 trim0 1k
+rtrim1 0 trim1 1k
+rtrim2 0 trim2 1k
+rtrim3 0 trim3 1k
+rtrim4 0 trim4 1k
+rtrim5 high trim5 1k
+
+* Converter without its input mirror, so the steering pair carries no current
+xbias vdd 0 vref sense force rptat itail ilevel iswing flag bias
+xcore vdd 0 ramp cap vr vr0 vmid force rptat itail iswing flag steer pa pb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 core
+xlevel vdd 0 vr0 vmid ilevel itail fb fb level
+xselect vdd 0 sense trim0 trim1 trim2 trim3 trim4 trim5 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 force tap_selector
+xbuffer vdd 0 pa pb out output_buffer
+cload out 0 0.2p
+rsteer steer 0 1meg
+
+* Drive the capacitor plate through 1 kOhm: a slow triangle, then ramps of I_C/C at 1, 5 and 10 uA
+.param low=0.3 high=1.5 settle=4u slow=6u
+.param t1={settle+2*slow} ramp1={(high-low)/0.5e6} ramp5={(high-low)/2.5e6} ramp10={(high-low)/5e6}
+.param t2={t1+1u+2*ramp1+1u} t3={t2+2*ramp5+1u}
+vdrive drive 0 pwl(0 {low} {settle} {low} {settle+slow} {high} {t1} {low}
++ {t1+1u} {low} {t1+1u+ramp1} {high} {t1+1u+ramp1+1u} {high} {t2} {low}
++ {t2+ramp5} {high} {t2+ramp5+0.5u} {high} {t3-0.5u} {low}
++ {t3} {low} {t3+ramp10} {high} {t3+ramp10+0.5u} {high} {t3+2*ramp10+0.5u} {low} {t3+2*ramp10+1u} {low})
+rdrive drive cap 1k
+
+.control
+set num_threads=1
+save v(cap) v(ramp) v(vr) v(vr0) v(vmid) v(vdd)
+tran 1n 26.5u
+
+* Levels of V_r below the lower and above the upper threshold
+meas tran vrhigh find v(vr) at=3.9u
+meas tran vrlow find v(vr) at=9.9u
+let swing = vrhigh - vrlow
+let mid = (vrhigh + vrlow) / 2
+echo "swing_v = $&swing"
+
+* Static thresholds from the slow triangle
+meas tran tupper when v(vr)=mid fall=1 from=4u to=10u
+meas tran upper find v(cap) at=tupper
+meas tran tlower when v(vr)=mid rise=1 from=10u to=16u
+meas tran lower find v(cap) at=tlower
+let hyst = upper - lower
+echo "upper_v = $&upper"
+echo "lower_v = $&lower"
+echo "hyst_v = $&hyst"
+
+* One-way delay from the static threshold to V_r at mid-swing, where the steering pair turns
+meas tran up1 when v(cap)=upper rise=1 from=17u to=20.4u
+meas tran vrup1 when v(vr)=mid fall=1 from=17u to=20.4u
+meas tran down1 when v(cap)=lower fall=1 from=20.4u to=22.8u
+meas tran vrdown1 when v(vr)=mid rise=1 from=20.4u to=22.8u
+meas tran up5 when v(cap)=upper rise=1 from=22.8u to=23.78u
+meas tran vrup5 when v(vr)=mid fall=1 from=22.8u to=23.78u
+meas tran down5 when v(cap)=lower fall=1 from=23.78u to=24.76u
+meas tran vrdown5 when v(vr)=mid rise=1 from=23.78u to=24.76u
+meas tran up10 when v(cap)=upper rise=1 from=24.76u to=25.5u
+meas tran vrup10 when v(vr)=mid fall=1 from=24.76u to=25.5u
+meas tran down10 when v(cap)=lower fall=1 from=25.5u to=26.24u
+meas tran vrdown10 when v(vr)=mid rise=1 from=25.5u to=26.24u
+let delay = (vrup1 - up1) * 1e9
+echo "delay_up_1u_ns = $&delay"
+let delay = (vrdown1 - down1) * 1e9
+echo "delay_down_1u_ns = $&delay"
+let delay = (vrup5 - up5) * 1e9
+echo "delay_up_5u_ns = $&delay"
+let delay = (vrdown5 - down5) * 1e9
+echo "delay_down_5u_ns = $&delay"
+let delay = (vrup10 - up10) * 1e9
+echo "delay_up_10u_ns = $&delay"
+let delay = (vrdown10 - down10) * 1e9
+echo "delay_down_10u_ns = $&delay"
+
+* V_r0 step over the fast ramps
+meas tran vr0max max v(vr0) from=17u to=26.24u
+meas tran vr0min min v(vr0) from=17u to=26.24u
+let step = (vr0max - vr0min) * 1e3
+echo "vr0_step_mv = $&step"
+.endc
+.end
