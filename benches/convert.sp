@@ -27,21 +27,21 @@ cload out 0 0.2p
 .control
 save v(out) v(vdd)
 
-* Measure eight periods at 2 uA
+* Measure eight periods at 2 uA, after the start-up allowance
 tran 5n 14u
 let half = 0.5 * vecmax(v(vdd))
-meas tran rise2a when v(out)=half rise=3
-meas tran rise2b when v(out)=half rise=11
+meas tran rise2a when v(out)=half rise=1 td=6u
+meas tran rise2b when v(out)=half rise=9 td=6u
 let freq2 = 8 / (rise2b - rise2a)
 echo "freq_2u = $&freq2"
 set freq2 = "$&freq2"
 
 * Measure eight periods at 8 uA
 alter isens dc=8u
-tran 2n 8u
+tran 2n 8.5u
 let half = 0.5 * vecmax(v(vdd))
-meas tran rise8a when v(out)=half rise=5
-meas tran rise8b when v(out)=half rise=13
+meas tran rise8a when v(out)=half rise=1 td=6u
+meas tran rise8b when v(out)=half rise=9 td=6u
 let freq8 = 8 / (rise8b - rise8a)
 echo "freq_8u = $&freq8"
 

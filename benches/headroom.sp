@@ -23,8 +23,8 @@ rtrim4 low trim4 1k
 rtrim5 top trim5 1k
 
 * Hold the ramp under V_r0, so M2 takes the whole tail and V_r sits at its top
-xbias vdd 0 vref sense force rptat itail ilevel iswing flag bias
-xcore vdd 0 ramp cap vr vr0 vmid force rptat itail iswing flag steer pa pb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 core
+xbias vdd 0 vref sense force rptat itail ilevel vr0 flag bias
+xcore vdd 0 ramp cap vr vr0 vmid force rptat itail flag steer pa pb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 core
 xlevel vdd 0 vr0 vmid ilevel itail fb fb level
 xselect vdd 0 sense trim0 trim1 trim2 trim3 trim4 trim5 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 force tap_selector
 xinput iin steer 0 input_mirror
@@ -40,7 +40,7 @@ set m2Carry = 10
 set tailCarry = 10
 set m4Carry = 10
 set steerCarry = 10
-set sourceCarry = 10
+set cascodeCarry = 10
 
 * Corner supply and the lowest supply, codes 0 and 63
 foreach supply $cornerSupply 1.62
@@ -52,10 +52,10 @@ foreach supply $cornerSupply 1.62
     op
     let m2 = v(pb) - v(xcore.xthreshold.tail)
     let tail = v(xcore.xthreshold.tail)
-    let m4 = v(iswing) - v(vr)
+    let m4 = v(vdd) - v(xcore.xthreshold.d4)
+    let cascode = v(xcore.xthreshold.d4) - v(vr)
     let steerNow = v(steer)
-    let source = v(vdd) - v(iswing)
-    echo "point vdd=$supply code=$code m2_vds=$&m2 tail_vds=$&tail m4_vsd=$&m4 steer=$&steerNow source=$&source"
+    echo "point vdd=$supply code=$code m2_vds=$&m2 tail_vds=$&tail m4_vsd=$&m4 cascode_vsd=$&cascode steer=$&steerNow"
     let least = (m2 + $m2Carry - abs(m2 - $m2Carry)) / 2
     set m2Carry = "$&least"
     let least = (tail + $tailCarry - abs(tail - $tailCarry)) / 2
@@ -64,15 +64,15 @@ foreach supply $cornerSupply 1.62
     set m4Carry = "$&least"
     let least = (steerNow + $steerCarry - abs(steerNow - $steerCarry)) / 2
     set steerCarry = "$&least"
-    let least = (source + $sourceCarry - abs(source - $sourceCarry)) / 2
-    set sourceCarry = "$&least"
+    let least = (cascode + $cascodeCarry - abs(cascode - $cascodeCarry)) / 2
+    set cascodeCarry = "$&least"
   end
 end
 echo "m2_vds_v = $m2Carry"
 echo "tail_vds_v = $tailCarry"
 echo "m4_vsd_v = $m4Carry"
 echo "steer_v = $steerCarry"
-echo "swing_source_v = $sourceCarry"
+echo "m4_cascode_vsd_v = $cascodeCarry"
 
 * V_r swing at code 32 from 1.62 to 1.98 V
 alter vlow dc = 0

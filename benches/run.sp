@@ -36,10 +36,12 @@ foreach current 1 2 4 6 8 10
   let stop = 5e-6 + 12 / (625e9 * $current * 1e-6)
   tran 5n $&stop
   let half = 0.5 * vecmax(v(vdd))
-  meas tran edgea when v(out)=half rise=4
-  meas tran edgeb when v(out)=half rise=12
+  meas tran edgea when v(out)=half rise=1 td=5u
+  meas tran edgeb when v(out)=half rise=9 td=5u
   let freq = 8 / (edgeb - edgea)
-  echo "current_ua = $current freq_hz = $&freq"
+  let ideal = 625e9 * ival
+  let error = (freq / ideal - 1) * 100
+  echo "current_ua = $current freq_hz = $&freq ideal_hz = $&ideal error_pct = $&error"
 end
 .endc
 .end

@@ -28,50 +28,50 @@ cload out 0 0.2p
 save v(out) v(vdd) i(vsup)
 
 * Run 1 uA with its duty cycle
-tran 5n 18u
+tran 5n 21u
 let half = 0.5 * vecmax(v(vdd))
-meas tran start1 when v(out)=half rise=3
-meas tran stop1 when v(out)=half rise=11
+meas tran start1 when v(out)=half rise=1 td=6u
+meas tran stop1 when v(out)=half rise=9 td=6u
 let freq = 8 / (stop1 - start1)
 echo "freq_1u = $&freq"
 meas tran fall1 when v(out)=half fall=1 td=$&start1
-meas tran next1 when v(out)=half rise=4
+meas tran next1 when v(out)=half rise=2 td=6u
 let duty = (fall1 - start1) / (next1 - start1) * 100
 echo "duty_pct = $&duty"
 
 * Run the middle currents
 alter isens dc=3.25u
-tran 5n 10u
+tran 5n 11u
 let half = 0.5 * vecmax(v(vdd))
-meas tran start3 when v(out)=half rise=4
-meas tran stop3 when v(out)=half rise=12
+meas tran start3 when v(out)=half rise=1 td=6u
+meas tran stop3 when v(out)=half rise=9 td=6u
 let freq = 8 / (stop3 - start3)
 echo "freq_3u25 = $&freq"
 
 alter isens dc=5.5u
-tran 2n 7u
+tran 2n 9u
 let half = 0.5 * vecmax(v(vdd))
-meas tran start5 when v(out)=half rise=5
-meas tran stop5 when v(out)=half rise=13
+meas tran start5 when v(out)=half rise=1 td=6u
+meas tran stop5 when v(out)=half rise=9 td=6u
 let freq = 8 / (stop5 - start5)
 echo "freq_5u5 = $&freq"
 
 alter isens dc=7.75u
-tran 2n 6u
+tran 2n 8.5u
 let half = 0.5 * vecmax(v(vdd))
-meas tran start7 when v(out)=half rise=6
-meas tran stop7 when v(out)=half rise=14
+meas tran start7 when v(out)=half rise=1 td=6u
+meas tran stop7 when v(out)=half rise=9 td=6u
 let freq = 8 / (stop7 - start7)
 echo "freq_7u75 = $&freq"
 
 * Run 10 uA with its duty cycle and supply current
 alter isens dc=10u
-tran 2n 6u
+tran 2n 8u
 let half = 0.5 * vecmax(v(vdd))
-meas tran start10 when v(out)=half rise=8
+meas tran start10 when v(out)=half rise=1 td=6u
 meas tran fall10 when v(out)=half fall=1 td=$&start10
-meas tran next10 when v(out)=half rise=9
-meas tran stop10 when v(out)=half rise=16
+meas tran next10 when v(out)=half rise=2 td=6u
+meas tran stop10 when v(out)=half rise=9 td=6u
 let freq = 8 / (stop10 - start10)
 echo "freq_10u = $&freq"
 let duty = (fall10 - start10) / (next10 - start10) * 100

@@ -17,8 +17,8 @@ rtrim4 0 trim4 1k
 rtrim5 high trim5 1k
 
 * Converter without its input mirror, so the steering pair carries no current
-xbias vdd 0 vref sense force rptat itail ilevel iswing flag bias
-xcore vdd 0 ramp cap vr vr0 vmid force rptat itail iswing flag steer pa pb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 core
+xbias vdd 0 vref sense force rptat itail ilevel vr0 flag bias
+xcore vdd 0 ramp cap vr vr0 vmid force rptat itail flag steer pa pb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 core
 xlevel vdd 0 vr0 vmid ilevel itail fb fb level
 xselect vdd 0 sense trim0 trim1 trim2 trim3 trim4 trim5 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 force tap_selector
 xbuffer vdd 0 pa pb out output_buffer
@@ -57,19 +57,19 @@ echo "upper_v = $&upper"
 echo "lower_v = $&lower"
 echo "hyst_v = $&hyst"
 
-* One-way delay from the static threshold to V_r at mid-swing, where the steering pair turns
+* One-way delay from the static threshold to V_r crossing V_mid, where the steering pair turns
 meas tran up1 when v(cap)=upper rise=1 from=17u to=20.4u
-meas tran vrup1 when v(vr)=mid fall=1 from=17u to=20.4u
+meas tran vrup1 when v(vr)=v(vmid) fall=1 from=17u to=20.4u
 meas tran down1 when v(cap)=lower fall=1 from=20.4u to=22.8u
-meas tran vrdown1 when v(vr)=mid rise=1 from=20.4u to=22.8u
+meas tran vrdown1 when v(vr)=v(vmid) rise=1 from=20.4u to=22.8u
 meas tran up5 when v(cap)=upper rise=1 from=22.8u to=23.78u
-meas tran vrup5 when v(vr)=mid fall=1 from=22.8u to=23.78u
+meas tran vrup5 when v(vr)=v(vmid) fall=1 from=22.8u to=23.78u
 meas tran down5 when v(cap)=lower fall=1 from=23.78u to=24.76u
-meas tran vrdown5 when v(vr)=mid rise=1 from=23.78u to=24.76u
+meas tran vrdown5 when v(vr)=v(vmid) rise=1 from=23.78u to=24.76u
 meas tran up10 when v(cap)=upper rise=1 from=24.76u to=25.5u
-meas tran vrup10 when v(vr)=mid fall=1 from=24.76u to=25.5u
+meas tran vrup10 when v(vr)=v(vmid) fall=1 from=24.76u to=25.5u
 meas tran down10 when v(cap)=lower fall=1 from=25.5u to=26.24u
-meas tran vrdown10 when v(vr)=mid rise=1 from=25.5u to=26.24u
+meas tran vrdown10 when v(vr)=v(vmid) rise=1 from=25.5u to=26.24u
 let delay = (vrup1 - up1) * 1e9
 echo "delay_up_1u_ns = $&delay"
 let delay = (vrdown1 - down1) * 1e9

@@ -1,6 +1,6 @@
 * Bias loop
 
-.subckt bias vdd vss vref sense force rptat itail ilevel iswing flag
+.subckt bias vdd vss vref sense force rptat itail ilevel ifvf flag
 *
 * ---- beta multiplier (weak inversion, K = 8), Ic = I_PTAT/4 per branch ----
 xmn1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ core NMOS diode, one unit of the K=8 pair; W/L=4 keeps 0.47 uA in weak inversion, 4 um2 keeps nb light for start-up
@@ -79,74 +79,15 @@ xmli_5 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.14
 xmli_6 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 7/7 (3.5 I_T)
 xmlp_0 ilevel pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ilevel PTAT unit 1/2 (I_PTAT/2)
 xmlp_1 ilevel pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ilevel PTAT unit 2/2 (I_PTAT/2)
-xmsw_0 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 1/68 (34 I_T)
-xmsw_1 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 2/68 (34 I_T)
-xmsw_2 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 3/68 (34 I_T)
-xmsw_3 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 4/68 (34 I_T)
-xmsw_4 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 5/68 (34 I_T)
-xmsw_5 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 6/68 (34 I_T)
-xmsw_6 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 7/68 (34 I_T)
-xmsw_7 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 8/68 (34 I_T)
-xmsw_8 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 9/68 (34 I_T)
-xmsw_9 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 10/68 (34 I_T)
-xmsw_10 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 11/68 (34 I_T)
-xmsw_11 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 12/68 (34 I_T)
-xmsw_12 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 13/68 (34 I_T)
-xmsw_13 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 14/68 (34 I_T)
-xmsw_14 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 15/68 (34 I_T)
-xmsw_15 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 16/68 (34 I_T)
-xmsw_16 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 17/68 (34 I_T)
-xmsw_17 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 18/68 (34 I_T)
-xmsw_18 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 19/68 (34 I_T)
-xmsw_19 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 20/68 (34 I_T)
-xmsw_20 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 21/68 (34 I_T)
-xmsw_21 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 22/68 (34 I_T)
-xmsw_22 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 23/68 (34 I_T)
-xmsw_23 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 24/68 (34 I_T)
-xmsw_24 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 25/68 (34 I_T)
-xmsw_25 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 26/68 (34 I_T)
-xmsw_26 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 27/68 (34 I_T)
-xmsw_27 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 28/68 (34 I_T)
-xmsw_28 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 29/68 (34 I_T)
-xmsw_29 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 30/68 (34 I_T)
-xmsw_30 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 31/68 (34 I_T)
-xmsw_31 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 32/68 (34 I_T)
-xmsw_32 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 33/68 (34 I_T)
-xmsw_33 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 34/68 (34 I_T)
-xmsw_34 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 35/68 (34 I_T)
-xmsw_35 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 36/68 (34 I_T)
-xmsw_36 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 37/68 (34 I_T)
-xmsw_37 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 38/68 (34 I_T)
-xmsw_38 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 39/68 (34 I_T)
-xmsw_39 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 40/68 (34 I_T)
-xmsw_40 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 41/68 (34 I_T)
-xmsw_41 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 42/68 (34 I_T)
-xmsw_42 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 43/68 (34 I_T)
-xmsw_43 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 44/68 (34 I_T)
-xmsw_44 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 45/68 (34 I_T)
-xmsw_45 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 46/68 (34 I_T)
-xmsw_46 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 47/68 (34 I_T)
-xmsw_47 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 48/68 (34 I_T)
-xmsw_48 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 49/68 (34 I_T)
-xmsw_49 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 50/68 (34 I_T)
-xmsw_50 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 51/68 (34 I_T)
-xmsw_51 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 52/68 (34 I_T)
-xmsw_52 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 53/68 (34 I_T)
-xmsw_53 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 54/68 (34 I_T)
-xmsw_54 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 55/68 (34 I_T)
-xmsw_55 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 56/68 (34 I_T)
-xmsw_56 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 57/68 (34 I_T)
-xmsw_57 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 58/68 (34 I_T)
-xmsw_58 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 59/68 (34 I_T)
-xmsw_59 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 60/68 (34 I_T)
-xmsw_60 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 61/68 (34 I_T)
-xmsw_61 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 62/68 (34 I_T)
-xmsw_62 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 63/68 (34 I_T)
-xmsw_63 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 64/68 (34 I_T)
-xmsw_64 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 65/68 (34 I_T)
-xmsw_65 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 66/68 (34 I_T)
-xmsw_66 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 67/68 (34 I_T)
-xmsw_67 iswing pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ swing I_T half-unit 68/68 (34 I_T)
+xmfi_0 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 1/7 (3.5 I_T)
+xmfi_1 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 2/7 (3.5 I_T)
+xmfi_2 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 3/7 (3.5 I_T)
+xmfi_3 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 4/7 (3.5 I_T)
+xmfi_4 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 5/7 (3.5 I_T)
+xmfi_5 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 6/7 (3.5 I_T)
+xmfi_6 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 7/7 (3.5 I_T)
+xmfp_0 ifvf pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ifvf PTAT unit 1/2 (I_PTAT/2)
+xmfp_1 ifvf pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ifvf PTAT unit 2/2 (I_PTAT/2)
 *
 * ---- flag: (I_T/2 copy > Ic/8) AND (boost off), then a current-starved delay and two inverters ----
 xmcfp cmpf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I_T/2 copy (one half-unit)

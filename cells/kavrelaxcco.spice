@@ -8,8 +8,8 @@
 .include "output_buffer.spice"
 
 .subckt kavrelaxcco vdd vss iin vref trim0 trim1 trim2 trim3 trim4 trim5 out
-xbias vdd vss vref sense force rptat itail ilevel iswing flag bias
-xcore vdd vss ramp cap vr vr0 vmid force rptat itail iswing flag steer pa pb
+xbias vdd vss vref sense force rptat itail ilevel vr0 flag bias
+xcore vdd vss ramp cap vr vr0 vmid force rptat itail flag steer pa pb
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17
 + tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33
 + tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49

@@ -1,6 +1,6 @@
 * Threshold circuit
 
-.subckt threshold vdd vss ramp vr vr0 itail iswing pa pb
+.subckt threshold vdd vss ramp vr itail pa pb
 
 * Tail mirror
 xmtd1 itail itail vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ four units, the level block copies one
@@ -12,24 +12,25 @@ xmtail2 tail itail vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 
 xmtail3 tail itail vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtail4 tail itail vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Bleed, keeps both load diodes on through the folds
-xmbla pa itail vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ a sixteenth of the tail current
-xmblb pb itail vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
 * Threshold pair, weak inversion at 5.4 uA
 xm1 pa ramp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ low V_T keeps M2's drain in saturation at 1.62 V
-xm2 pb vr tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ matched to M1
+xm2 pb vr tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ matched to M1, about 10 fF on vr
 
-* Load diodes and their copies into the steering levels
-xm13 pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ low V_SG leaves M1 headroom at 1.62 V
-xm3 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ matched to xm13
-xm4a xa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 1:1, its mismatch only moves both thresholds together
-xm4b xb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrxa xa vr0 vss sky130_fd_pr__res_high_po w=0.35 l=75    $ 70 kOhm, 0.37 V of drive at the full tail current, narrow for low capacitance
-xrxb xb vr0 vss sky130_fd_pr__res_high_po w=0.35 l=75
+* Loads and mirror gain A = 4
+* Cascodes hold M3 and M4 at one V_SD, so the supply no longer reaches A through M4's drain.
+xm13 pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ balances M1's drain with M2's
+xm3 d3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ low V_SG leaves M2 headroom at 1.62 V
+xm3c pb vc d3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ twice M3's width, saturated with 0.1 V
+xm4a d4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ four copies of M3 give A = 4
+xm4b d4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4c d4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4d d4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4ca vr vc d4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ four copies of xm3c
+xm4cb vr vc d4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4cc vr vc d4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4cd vr vc d4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Swing switch
-* The swing current comes from the bias block at DC and is steered whole into R_eq or into vr0, so V_r0 carries a constant current.
-xms1 vr xa iswing iswing sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ well at its source keeps V_SG low for the swing source headroom
-xms2 vr0 xb iswing iswing sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matched to xms1
+* Cascode gate, one diode below the supply
+xmcb vc vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ narrow for a V_SG about 0.25 V above the cascodes', so M3 and M4 keep 0.2 V
+xmcs vc itail vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ a quarter of the tail current
 .ends threshold

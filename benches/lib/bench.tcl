@@ -162,7 +162,7 @@ proc bench::deck {path title header vdd code currents} {
         "set num_threads=1" \
         "save v(out)"
 
-    # Stop after start-up and twelve periods of a part 30% slow
+    # Count edges after the start-up allowance, and stop after twelve periods of a part 30% slow
     set index 0
     foreach current $currents {
         set stop [expr {$startup + $periods / ($slowest * $::trim::target * $current)}]
@@ -171,8 +171,8 @@ proc bench::deck {path title header vdd code currents} {
         }
         lappend lines \
             [format "tran %g %.4g 0 %g" [expr {$max_step / 2}] $stop $max_step] \
-            [format "meas tran t1_%d when v(out)=%g rise=3" $index $level] \
-            [format "meas tran t2_%d when v(out)=%g rise=11" $index $level]
+            [format "meas tran t1_%d when v(out)=%g rise=1 td=%g" $index $level $startup] \
+            [format "meas tran t2_%d when v(out)=%g rise=9 td=%g" $index $level $startup]
         incr index
     }
     lappend lines ".endc" ".end" ""
