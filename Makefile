@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/kavrelaxcco.toml
 GENERATED := cells/resistor_array.spice cells/tap_selector.spice
 
-.PHONY: all cells run test unit signoff pending clean
+.PHONY: all cells layout run test unit signoff pending clean
 
 all: cells
 
@@ -16,6 +16,17 @@ cells: build/cells/resistor_array.spice
 build/cells/resistor_array.spice: tools/gen_core_arrays.tcl
 	mkdir -p build/cells
 	$(TCLSH) tools/gen_core_arrays.tcl build/cells
+
+# Draw the core with Magic in batch
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	mkdir -p build/layout
+	cd build/layout && PDK_ROOT=$(PDK_ROOT) CORE_GDS=core.gds magic -dnull -noconsole \
+	    -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > magic.log 2>&1 \
+	    || { tail -n 20 magic.log; exit 1; }
+	grep '^core:' build/layout/magic.log
+	grep -q "^core: wrote" build/layout/magic.log
 
 # Frequency against current at tt
 run:
@@ -33,7 +44,7 @@ pending:
 	@echo "Pending items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
-test: cells
+test: cells layout
 	@passed=0; failed=0; \
 	echo "test: unit tests"; \
 	if $(TCLSH) tests/all.tcl | tee build/unit.log; then :; fi; \
