@@ -111,6 +111,15 @@ proc square {x y size} {
 
 proc mcon {x y} { square $x $y 0.17; sky130::mcon_draw }
 proc via1 {x y} { square $x $y 0.26; sky130::via1_draw }
+
+# On a drain or source strip the first metal must grow along the strip, not across it
+proc strip_via1 {x y} {
+    square $x $y 0.26
+    paint via1
+    setbox [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    paint metal1
+    paint metal2
+}
 proc via2 {x y} { square $x $y 0.28; sky130::via2_draw }
 proc via3 {x y} { square $x $y 0.32; sky130::via3_draw }
 
@@ -148,9 +157,14 @@ proc mos_cell {type w l} {
     set contact [expr {[string match n* $type] ? "ndiffc" : "pdiffc"}]
     lassign [extent $contact] cx1 cy1 cx2 cy2
     lassign [extent polycont] gx1 gy1 gx2 gy2
+    set sd_y [expr {($cy1 + $cy2) / 2.0}]
+    set contact_y [expr {($gy1 + $gy2) / 2.0}]
+
+    # Lift the gate via clear of the drain and source vias on short devices
+    set gate_y [expr {max($contact_y, $cy2 + 0.33, $sd_y + 0.5)}]
     set cell [dict create name $name ring $ring all $all \
-        left [expr {$cx1 + 0.085}] right [expr {$cx2 - 0.085}] sd_y [expr {($cy1 + $cy2) / 2.0}] \
-        gate_x [expr {($gx1 + $gx2) / 2.0}] gate_y [expr {($gy1 + $gy2) / 2.0}]]
+        left [expr {$cx1 + 0.085}] right [expr {$cx2 - 0.085}] sd_y $sd_y \
+        gate_x [expr {($gx1 + $gx2) / 2.0}] contact_y $contact_y gate_y $gate_y]
     set mos_cells($key) $cell
     return $cell
 }
@@ -293,7 +307,7 @@ foreach {row body order} $rows {
             via1 $tx $by
             vwire metal2 $tx $by $ty $stub_width
         } else {
-            via1 $tx $sd_y
+            strip_via1 $tx $sd_y
             vwire metal2 $tx $sd_y $ty $stub_width
         }
         via2 $tx $ty
@@ -302,7 +316,9 @@ foreach {row body order} $rows {
     set previous_gates {}
     foreach gate $gates {
         lassign $gate net gx
-        lappend previous_gates [list $net $gx [expr {$origin_y + [dict get $cell gate_y]}]]
+        set gy [expr {$origin_y + [dict get $cell gate_y]}]
+        vwire metal1 $gx [expr {$origin_y + [dict get $cell contact_y]}] $gy 0.26
+        lappend previous_gates [list $net $gx $gy]
     }
     unset track_y
     set y [expr {$origin_y + $ay2}]
@@ -542,6 +558,8 @@ vwire metal4 [expr {$mim_x + 1.0}] [expr {$base_y - 1.0}] [expr {$mim_top + 1.0}
 hwire metal4 $mim_y $spine_x(cap) [expr {$mim_x + 1.0}] $strap
 via3 $spine_x(cap) $mim_y
 via2 $spine_x(cap) $mim_y
+square $spine_x(cap) $mim_y 0.6
+paint metal3
 set spine_low(cap) [expr {min($spine_low(cap), $mim_y)}]
 set spine_high(cap) [expr {max($spine_high(cap), $mim_y)}]
 set vss_y [expr {$base_y + 2.0}]
