@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/kavrelaxcco.toml
 GENERATED := cells/resistor_array.spice cells/tap_selector.spice
 
-.PHONY: all cells layout run test unit signoff pending clean
+.PHONY: all cells layout picture run test unit signoff pending clean
 
 all: cells
 
@@ -20,13 +20,18 @@ build/cells/resistor_array.spice: tools/gen_core_arrays.tcl
 # Draw the core with Magic in batch
 layout: build/layout/core.gds
 
+# Magic exits with 0 after a script error, so the log must show the written file
 build/layout/core.gds: layout/core.tcl
 	mkdir -p build/layout
+	rm -f $@
 	cd build/layout && PDK_ROOT=$(PDK_ROOT) CORE_GDS=core.gds magic -dnull -noconsole \
-	    -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > magic.log 2>&1 \
-	    || { tail -n 20 magic.log; exit 1; }
-	grep '^core:' build/layout/magic.log
-	grep -q "^core: wrote" build/layout/magic.log
+	    -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > magic.log 2>&1 || true
+	grep '^core:' build/layout/magic.log || true
+	grep -q '^core: wrote' build/layout/magic.log || { tail -n 20 build/layout/magic.log; rm -f $@; exit 1; }
+
+# Picture of the core for the documents
+picture: build/layout/core.gds
+	GDS=build/layout/core.gds PNG=doc/core_layout.png WIDTH=800 klayout -zz -r tools/layout_png.py
 
 # Frequency against current at tt
 run:

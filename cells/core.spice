@@ -22,9 +22,4 @@ xcap1 cap vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
 xcap2 cap vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
 xcap3 cap vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
 xcap4 cap vss sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
-
-* Estimated wire loads until the core is drawn
-cwirevr vr vss 15f
-cwireramp ramp vss 20f
-cwirepb pb vss 5f
 .ends core

@@ -61,14 +61,17 @@ set narrow_strings {
 # Timing capacitor plates
 set capacitor {w 15.81 l 15.81 plates 4 columns 2}
 
-# Routing pitches and widths in um
-set track_pitch 0.9
+# Routing in um
+set track_pitch 1.0
 set track_width 0.4
 set stub_width 0.28
 set spine_pitch 1.6
 set spine_width 0.6
+set strap_width 0.6
 set channel_margin 0.7
 set block_gap 4.0
+set ring_clearance 1.5
+set quiet {vss vdd iswing}
 # The kit's resistor generator spaces array units by these amounts
 set resistor_space_x 0.48
 set resistor_space_y 0.52
@@ -111,6 +114,8 @@ proc square {x y size} {
 
 proc mcon {x y} { square $x $y 0.17; sky130::mcon_draw }
 proc via1 {x y} { square $x $y 0.26; sky130::via1_draw }
+proc via2 {x y} { square $x $y 0.28; sky130::via2_draw }
+proc via3 {x y} { square $x $y 0.32; sky130::via3_draw }
 
 # On a drain or source strip the first metal must grow along the strip, not across it
 proc strip_via1 {x y} {
@@ -120,8 +125,14 @@ proc strip_via1 {x y} {
     paint metal1
     paint metal2
 }
-proc via2 {x y} { square $x $y 0.28; sky130::via2_draw }
-proc via3 {x y} { square $x $y 0.32; sky130::via3_draw }
+
+# Land a fourth-metal strap on a spine
+proc landing {x y} {
+    via3 $x $y
+    via2 $x $y
+    square $x $y 0.6
+    paint metal3
+}
 
 proc place {cell x y} {
     setbox $x $y $x $y
@@ -180,11 +191,37 @@ proc resistor_cell {w l} {
         pad [expr {($by2 + $y2) / 2.0}] body [expr {$by2 - 0.5}]]
 }
 
-# Every horizontal track ends on its net's spine: {net y x_min}
+# Every horizontal track ends on its net's spine: {net y x}
 set tracks {}
 proc track {net y x} {
     global tracks
     lappend tracks [list $net $y $x]
+}
+
+# Order the nets of a channel with a quiet net between signals where one is at hand
+proc channel_order {terminals} {
+    global quiet
+    set signals {}
+    set supplies {}
+    foreach terminal $terminals {
+        set net [lindex $terminal 0]
+        if {$net in $signals || $net in $supplies} { continue }
+        if {$net in $quiet} { lappend supplies $net } else { lappend signals $net }
+    }
+    set half [expr {([llength $signals] + 1) / 2}]
+    return [concat [lrange $signals 0 $half-1] $supplies [lrange $signals $half end]]
+}
+
+# Take terminals {net x y} on second metal to their tracks and record the tracks
+proc stubs {terminals track_y} {
+    global stub_width
+    foreach terminal $terminals {
+        lassign $terminal net x y
+        set ty [dict get $track_y $net]
+        vwire metal2 $x $y $ty $stub_width
+        via2 $x $ty
+        track $net $ty $x
+    }
 }
 
 # Generate every cell first, then draw the top cell
@@ -224,135 +261,142 @@ cellname create core
 load core
 box values 0 0 0 0
 
-# Transistor rows with a channel of tracks below each row for drains, sources and
-# body, and one above it for gates
+# Transistor rows, each with a channel of tracks below it for drains, sources and body,
+# and one above it for gates; the spines run left of every block
 puts "core: placing transistor rows"
 set y 0.0
-set right_edge 0.0
-set previous_gates {}
+set mos_right 0.0
+set gates {}
 set row_centres {}
-foreach {row body order} $rows {
+foreach {row body order} [concat $rows {{} {} {}}] {
+    set y [expr {$y + $channel_margin}]
+    set gate_tracks {}
+    foreach net [channel_order $gates] {
+        dict set gate_tracks $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    if {$row eq ""} {
+        stubs $gates $gate_tracks
+        break
+    }
+
+    # Drains and sources of the units, left strip first, and the body at the ring corner
     set cell $row_cell($row)
     lassign [dict get $cell ring] rx1 ry1 rx2 ry2
     lassign [dict get $cell all] ax1 ay1 ax2 ay2
     set pitch [expr {$rx2 - $rx1}]
-
-    # Collect terminals: {net x y} for sources and drains, gates and body
     set terminals {}
-    set gates {}
+    set placed {}
     set x [expr {-$rx1}]
     foreach name $order {
         if {$name eq "-"} {
             set nets [list $body $body $body]
         } else {
-            lassign $device($name) type w l units drain gate source
+            lassign $device($name) type w l count drain gate source
             set nets [list $drain $gate $source]
         }
-        lappend terminals [list [lindex $nets 0] [expr {$x + [dict get $cell left]}] d]
-        lappend terminals [list [lindex $nets 2] [expr {$x + [dict get $cell right]}] d]
-        lappend gates [list [lindex $nets 1] [expr {$x + [dict get $cell gate_x]}] g]
-        lappend placed($row) $x
+        lappend terminals [list [lindex $nets 0] [expr {$x + [dict get $cell left]}] strip]
+        lappend terminals [list [lindex $nets 2] [expr {$x + [dict get $cell right]}] strip]
+        lappend placed [list $x [lindex $nets 1]]
         set x [expr {$x + $pitch}]
     }
-    lappend terminals [list $body 0.0 b]
-    set right_edge [expr {max($right_edge, $x + $rx1 + ($ax2 - $rx2))}]
+    lappend terminals [list $body 0.0 ring]
+    set mos_right [expr {max($mos_right, $x + $rx1 + ($ax2 - $rx2))}]
 
-    # Stack the tracks: gates of the row below, then this row's drains, sources and body
-    set below {}
-    foreach terminal $terminals {
-        set net [lindex $terminal 0]
-        if {$net ni $below} { lappend below $net }
-    }
-    set gate_nets {}
-    foreach terminal $previous_gates {
-        set net [lindex $terminal 0]
-        if {$net ni $gate_nets} { lappend gate_nets $net }
-    }
-    set y [expr {$y + $channel_margin}]
-    foreach net $gate_nets {
-        set track_y($net,gate) $y
-        set y [expr {$y + $track_pitch}]
-    }
-    foreach net $below {
-        set track_y($net,sd) $y
+    set strip_tracks {}
+    foreach net [channel_order $terminals] {
+        dict set strip_tracks $net $y
         set y [expr {$y + $track_pitch}]
     }
     set y [expr {$y - $track_pitch + $channel_margin}]
+    stubs $gates $gate_tracks
 
-    # Gate stubs of the row below
-    foreach terminal $previous_gates {
-        lassign $terminal net gx gy
-        set ty $track_y($net,gate)
-        via1 $gx $gy
-        vwire metal2 $gx $gy $ty $stub_width
-        via2 $gx $ty
-        track $net $ty $gx
-    }
-
-    # Place the cells of this row
+    # Place the units and bring their terminals to second metal
     set origin_y [expr {$y - $ay1}]
-    foreach x $placed($row) {
-        place [dict get $cell name] $x $origin_y
-    }
-    lappend row_centres [expr {$origin_y + ([dict get $cell sd_y])}]
-
-    # Drain, source and body stubs
     set sd_y [expr {$origin_y + [dict get $cell sd_y]}]
+    set contact_y [expr {$origin_y + [dict get $cell contact_y]}]
+    set gate_y [expr {$origin_y + [dict get $cell gate_y]}]
+    set body_y [expr {$origin_y + $ry1}]
+    lappend row_centres $sd_y
+    set stubbed {}
     foreach terminal $terminals {
-        lassign $terminal net tx kind
-        set ty $track_y($net,sd)
-        if {$kind eq "b"} {
-            set by [expr {$origin_y + $ry1}]
-            mcon $tx $by
-            via1 $tx $by
-            vwire metal2 $tx $by $ty $stub_width
+        lassign $terminal net x kind
+        if {$kind eq "ring"} {
+            mcon $x $body_y
+            via1 $x $body_y
+            lappend stubbed [list $net $x $body_y]
         } else {
-            strip_via1 $tx $sd_y
-            vwire metal2 $tx $sd_y $ty $stub_width
+            strip_via1 $x $sd_y
+            lappend stubbed [list $net $x $sd_y]
         }
-        via2 $tx $ty
-        track $net $ty $tx
     }
-    set previous_gates {}
-    foreach gate $gates {
-        lassign $gate net gx
-        set gy [expr {$origin_y + [dict get $cell gate_y]}]
-        vwire metal1 $gx [expr {$origin_y + [dict get $cell contact_y]}] $gy 0.26
-        lappend previous_gates [list $net $gx $gy]
+    stubs $stubbed $strip_tracks
+    set gates {}
+    foreach entry $placed {
+        lassign $entry x net
+        place [dict get $cell name] $x $origin_y
+        set gx [expr {$x + [dict get $cell gate_x]}]
+        vwire metal1 $gx $contact_y $gate_y 0.26
+        via1 $gx $gate_y
+        lappend gates [list $net $gx $gate_y]
     }
-    unset track_y
     set y [expr {$origin_y + $ay2}]
 }
+set mos_top $y
 
-# Gate channel above the top row
-set gate_nets {}
-foreach terminal $previous_gates {
-    set net [lindex $terminal 0]
-    if {$net ni $gate_nets} { lappend gate_nets $net }
+# Timing capacitor right of the transistor rows: bottom plates joined on third metal,
+# top plates on fourth metal around them. Both straps cross the rows at their diffusion,
+# where no track runs, so their landings on the spines are clear.
+puts "core: placing the timing capacitor"
+lassign $plate_all px1 py1 px2 py2
+lassign $plate_top tx1 ty1 tx2 ty2
+set plate_w [expr {$px2 - $px1}]
+set plate_h [expr {$py2 - $py1}]
+set plate_gap 1.2
+set plate_columns [dict get $capacitor columns]
+set plate_rows [expr {[dict get $capacitor plates] / $plate_columns}]
+set vss_y [lindex $row_centres 0]
+set cap_y [lindex $row_centres 1]
+set mim_x [expr {$mos_right + $block_gap}]
+set plates_x [expr {$mim_x + 3.0}]
+set base_y [expr {$vss_y - 3.0}]
+set mim_right [expr {$plates_x + $plate_columns * ($plate_w + $plate_gap) - $plate_gap}]
+set mim_top [expr {$base_y + $plate_rows * ($plate_h + $plate_gap) - $plate_gap}]
+set north_y [expr {$mim_top + 1.0}]
+set south_y [expr {$base_y - 1.0}]
+for {set row 0} {$row < $plate_rows} {incr row} {
+    for {set column 0} {$column < $plate_columns} {incr column} {
+        set ox [expr {$plates_x + $column * ($plate_w + $plate_gap) - $px1}]
+        set oy [expr {$base_y + $row * ($plate_h + $plate_gap) - $py1}]
+        place $plate_cell $ox $oy
+        set cx [expr {$ox + ($tx1 + $tx2) / 2.0}]
+        if {$row < $plate_rows / 2} {
+            vwire metal4 $cx [expr {$oy + $ty1 + 1.0}] $south_y $strap_width
+        } else {
+            vwire metal4 $cx [expr {$oy + $ty2 - 1.0}] $north_y $strap_width
+        }
+    }
 }
-set y [expr {$y + $channel_margin}]
-foreach net $gate_nets {
-    set gate_track($net) $y
-    set y [expr {$y + $track_pitch}]
-}
-foreach terminal $previous_gates {
-    lassign $terminal net gx gy
-    set ty $gate_track($net)
-    via1 $gx $gy
-    vwire metal2 $gx $gy $ty $stub_width
-    via2 $gx $ty
-    track $net $ty $gx
-}
-set y [expr {$y + $block_gap}]
+rect metal3 $mim_x $base_y $mim_right $mim_top
+set bar_x [expr {$mim_x - 1.5}]
+hwire metal4 $north_y $bar_x [expr {$mim_right + 1.0}] $strap_width
+hwire metal4 $south_y $plates_x [expr {$mim_right + 1.0}] $strap_width
+vwire metal4 [expr {$mim_right + 1.0}] $south_y $north_y $strap_width
+vwire metal4 $bar_x $north_y $cap_y $strap_width
+via3 [expr {$mim_x + 1.0}] $vss_y
+if {$cap_y - $vss_y < 2.0 || $cap_y > $mim_top} { error "the capacitor straps do not fit the transistor rows" }
+set y [expr {max($mos_top, $north_y + $strap_width) + $block_gap}]
 
 # Draw a serpentine resistor block: chain of segments {string first count entry exit},
-# units in rows of an odd number of columns, dummies in a frame
+# units in rows of an odd number of columns, dummies around them and a substrate ring
 proc resistor_block {cell columns segments y0 frame_rows node_name} {
-    global track_pitch stub_width resistor_space_x resistor_space_y right_edge
+    global track_pitch resistor_space_x resistor_space_y ring_clearance
     set pitch_x [expr {[dict get $cell width] + $resistor_space_x}]
     set pitch_y [expr {[dict get $cell height] + $resistor_space_y}]
     set pad [dict get $cell pad]
     set body [dict get $cell body]
+    set half_width [expr {[dict get $cell width] / 2.0}]
+    set half_height [expr {[dict get $cell height] / 2.0}]
     set jumper [expr {min(0.5, [dict get $cell width])}]
     set total 0
     foreach segment $segments { incr total [lindex $segment 2] }
@@ -360,38 +404,67 @@ proc resistor_block {cell columns segments y0 frame_rows node_name} {
     if {$row_count > 1 && $columns % 2 == 0} { error "a serpentine of several rows needs an odd column count" }
     set frame [expr {$frame_rows ? 1 : 0}]
     set first_row [expr {-$frame}]
+    set last_row [expr {$row_count - 1 + $frame}]
 
-    # Unit centres, frame columns at -1 and columns
-    set x_of {apply {{column pitch_x} {expr {($column + 1.5) * $pitch_x}}}}
+    # Unit centres, with the frame columns at -1 and columns
+    set x0 [expr {$ring_clearance + 0.5 + $pitch_x / 2.0}]
+    set y0 [expr {$y0 + $ring_clearance + 0.5}]
+    set x_of [list apply {{x0 pitch column} {expr {$x0 + ($column + 1) * $pitch}}} $x0 $pitch_x]
     set centre_y {}
-    for {set row $first_row} {$row < $row_count + $frame} {incr row} {
+    for {set row $first_row} {$row <= $last_row} {incr row} {
         dict set centre_y $row [expr {$y0 + ($row + $frame + 0.5) * $pitch_y}]
     }
 
     # Dummies around the units, all tied to vss
     set name [dict get $cell name]
-    for {set row $first_row} {$row < $row_count + $frame} {incr row} {
+    for {set row $first_row} {$row <= $last_row} {incr row} {
         set cy [dict get $centre_y $row]
         set dummy_columns [list -1 $columns]
         if {$row < 0 || $row >= $row_count} {
             for {set column 0} {$column < $columns} {incr column} { lappend dummy_columns $column }
         }
         foreach column $dummy_columns {
-            place $name [{*}$x_of $column $pitch_x] $cy
+            place $name [{*}$x_of $column] $cy
         }
     }
     set bottom [expr {[dict get $centre_y $first_row] - $pad}]
-    set top [expr {[dict get $centre_y [expr {$row_count - 1 + $frame}]] + $pad}]
+    set top [expr {[dict get $centre_y $last_row] + $pad}]
     foreach column [list -1 $columns] {
-        vwire metal1 [{*}$x_of $column $pitch_x] $bottom $top $jumper
+        vwire metal1 [{*}$x_of $column] $bottom $top $jumper
     }
     if {$frame_rows} {
         foreach row [list -1 $row_count] {
             foreach end {-1 1} {
                 hwire metal1 [expr {[dict get $centre_y $row] + $end * $pad}] \
-                    [{*}$x_of -1 $pitch_x] [{*}$x_of $columns $pitch_x] $jumper
+                    [{*}$x_of -1] [{*}$x_of $columns] $jumper
             }
         }
+    }
+
+    # Substrate ring on first metal, joined to the frame
+    set ring_x1 [expr {[{*}$x_of -1] - $half_width - $ring_clearance}]
+    set ring_x2 [expr {[{*}$x_of $columns] + $half_width + $ring_clearance}]
+    set ring_y1 [expr {[dict get $centre_y $first_row] - $half_height - $ring_clearance}]
+    set ring_y2 [expr {[dict get $centre_y $last_row] + $half_height + $ring_clearance}]
+    # The sides stop short of the corners, where only first metal joins them, so that
+    # no two contact strips overlap
+    set inner_y1 [expr {$ring_y1 + 0.6}]
+    set inner_y2 [expr {$ring_y2 - 0.6}]
+    foreach side [list [list $ring_x1 $ring_y1 $ring_x2 $ring_y1] [list $ring_x1 $ring_y2 $ring_x2 $ring_y2] \
+                      [list $ring_x1 $inner_y1 $ring_x1 $inner_y2] [list $ring_x2 $inner_y1 $ring_x2 $inner_y2]] {
+        lassign $side x1 y1 x2 y2
+        setbox [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+        sky130::subconn_draw
+        sky130::mcon_draw
+    }
+    foreach x [list $ring_x1 $ring_x2] {
+        vwire metal1 $x $ring_y1 $inner_y1 0.23
+        vwire metal1 $x $inner_y2 $ring_y2 0.23
+    }
+    foreach column [list -1 $columns] {
+        set x [{*}$x_of $column]
+        set edge [expr {$column < 0 ? $ring_x1 : $ring_x2}]
+        hwire metal1 [dict get $centre_y 0] $x $edge $jumper
     }
 
     # Units along the chain, alternating direction in each row
@@ -403,7 +476,7 @@ proc resistor_block {cell columns segments y0 frame_rows node_name} {
             set row [expr {$index / $columns}]
             set step [expr {$index % $columns}]
             set column [expr {$row % 2 == 0 ? $step : $columns - 1 - $step}]
-            set cx [{*}$x_of $column $pitch_x]
+            set cx [{*}$x_of $column]
             set cy [dict get $centre_y $row]
             place $name $cx $cy
             set in_end [expr {$step % 2 == 0 ? -1 : 1}]
@@ -421,7 +494,7 @@ proc resistor_block {cell columns segments y0 frame_rows node_name} {
                     set next_step [expr {$next % $columns}]
                     set next_column [expr {$row % 2 == 0 ? $next_step : $columns - 1 - $next_step}]
                     set jy [expr {$cy - $in_end * $pad}]
-                    set nx [{*}$x_of $next_column $pitch_x]
+                    set nx [{*}$x_of $next_column]
                     hwire metal1 $jy $cx $nx $jumper
                     if {$node ne ""} { tag $node [expr {($cx + $nx) / 2.0}] $jy metal1 }
                 } else {
@@ -433,7 +506,7 @@ proc resistor_block {cell columns segments y0 frame_rows node_name} {
             incr index
         }
     }
-    lappend terminals [list vss [{*}$x_of $columns $pitch_x] [expr {[dict get $centre_y 0] - $pad}] -1 0]
+    lappend terminals [list vss [{*}$x_of -1] [expr {[dict get $centre_y 0] - $pad}] -1 0]
 
     # Take every end of a string to its own track across the row, top ends from the
     # top down and bottom ends from the bottom up
@@ -449,18 +522,15 @@ proc resistor_block {cell columns segments y0 frame_rows node_name} {
         }
     }
     foreach terminal $terminals {
-        lassign $terminal net tx ty end row
+        lassign $terminal net x y end row
         set key "$row,$end"
         if {![info exists used($key)]} { set used($key) 0 }
-        set ty_track [expr {[dict get $centre_y $row] + $end * ($body - $used($key) * $track_pitch)}]
+        set ty [expr {[dict get $centre_y $row] + $end * ($body - $used($key) * $track_pitch)}]
         incr used($key)
-        via1 $tx $ty
-        vwire metal2 $tx $ty $ty_track $stub_width
-        via2 $tx $ty_track
-        track $net $ty_track $tx
+        via1 $x $y
+        stubs [list [list $net $x $y]] [dict create $net $ty]
     }
-    set right_edge [expr {max($right_edge, [{*}$x_of $columns $pitch_x] + $pitch_x)}]
-    return [expr {[dict get $centre_y [expr {$row_count - 1 + $frame}]] + $pitch_y / 2.0}]
+    return [expr {$ring_y2 + 0.3}]
 }
 
 # Name the node after unit k of a string, or nothing for an unlabelled inner node
@@ -475,12 +545,12 @@ proc narrow_node {string k} { return "" }
 
 # Main array: outer strings split in halves around the innermost one
 puts "core: placing resistor arrays"
-set inner [lindex $strings end-3]
 set head {}
 set tail {}
 foreach {string units first last} [lrange $strings 0 end-4] {
     set half [expr {$units / 2}]
-    set middle [expr {[array_node $string $half] ne "" ? [array_node $string $half] : "${string}_$half"}]
+    set middle [array_node $string $half]
+    if {$middle eq ""} { set middle ${string}_$half }
     lappend head [list $string 1 $half $first $middle]
     set tail [linsert $tail 0 [list $string [expr {$half + 1}] [expr {$units - $half}] $middle $last]]
 }
@@ -497,75 +567,50 @@ set y [resistor_block $narrow_cell $narrow_columns $narrow_segments $y 0 narrow_
 set y [expr {$y + $block_gap}]
 set y [resistor_block $unit_cell $array_columns $segments $y 1 array_node]
 
-# Spines, one vertical wire a net right of the blocks
+# Spines, one vertical wire a net left of the blocks, the longest nearest the blocks
+# with the quiet nets between them
 puts "core: wiring spines"
-set spine_nets {}
-foreach entry $tracks {
-    set net [lindex $entry 0]
-    if {$net ni $spine_nets && $net ni {cap vss}} { lappend spine_nets $net }
+foreach entry [concat $tracks [list [list cap $cap_y {}] [list vss $vss_y {}]]] {
+    lassign $entry net ty
+    if {![info exists spine_low($net)]} {
+        set spine_low($net) $ty
+        set spine_high($net) $ty
+    }
+    set spine_low($net) [expr {min($spine_low($net), $ty)}]
+    set spine_high($net) [expr {max($spine_high($net), $ty)}]
 }
-lappend spine_nets cap vss
-set x [expr {$right_edge + $block_gap}]
+set signals {}
+set supplies {}
+foreach net [array names spine_low] {
+    set entry [list $net [expr {$spine_high($net) - $spine_low($net)}]]
+    if {$net in $quiet} { lappend supplies $entry } else { lappend signals $entry }
+}
+set signals [lmap entry [lsort -real -decreasing -index 1 [lsort -index 0 $signals]] { lindex $entry 0 }]
+set supplies [lmap entry [lsort -real -decreasing -index 1 [lsort -index 0 $supplies]] { lindex $entry 0 }]
+set spine_nets {}
+foreach net $signals {
+    lappend spine_nets $net
+    if {[llength $supplies] > 0} {
+        lappend spine_nets [lindex $supplies 0]
+        set supplies [lrange $supplies 1 end]
+    }
+}
+set x [expr {-$block_gap}]
 foreach net $spine_nets {
     set spine_x($net) $x
-    set spine_low($net) 1e9
-    set spine_high($net) -1e9
-    set x [expr {$x + $spine_pitch}]
+    set x [expr {$x - $spine_pitch}]
 }
 foreach entry $tracks {
     lassign $entry net ty tx
     hwire metal3 $ty $tx $spine_x($net) $track_width
     via2 $spine_x($net) $ty
-    set spine_low($net) [expr {min($spine_low($net), $ty)}]
-    set spine_high($net) [expr {max($spine_high($net), $ty)}]
 }
-set mim_x [expr {$x + $block_gap}]
 
-# Timing capacitor right of the spines, bottom plates joined on metal3 and
-# top plates joined on metal4 outside the plates
-puts "core: placing the timing capacitor"
-lassign $plate_all px1 py1 px2 py2
-lassign $plate_top tx1 ty1 tx2 ty2
-set plate_w [expr {$px2 - $px1}]
-set plate_h [expr {$py2 - $py1}]
-set plate_gap 1.2
-set columns [dict get $capacitor columns]
-set plate_rows [expr {[dict get $capacitor plates] / $columns}]
-set mim_y [lindex $row_centres 0]
-set base_y [expr {$mim_y - $plate_h - $plate_gap}]
-set strap 1.0
-for {set row 0} {$row < $plate_rows} {incr row} {
-    for {set column 0} {$column < $columns} {incr column} {
-        set ox [expr {$mim_x + 3.0 + $column * ($plate_w + $plate_gap) - $px1}]
-        set oy [expr {$base_y + $row * ($plate_h + $plate_gap) - $py1}]
-        place $plate_cell $ox $oy
-        set cx [expr {$ox + ($tx1 + $tx2) / 2.0}]
-        if {$row < $plate_rows / 2} {
-            vwire metal4 $cx [expr {$oy + $ty1 + 1.0}] [expr {$base_y - 1.0}] $strap
-        } else {
-            vwire metal4 $cx [expr {$oy + $ty2 - 1.0}] [expr {$base_y + $plate_rows * ($plate_h + $plate_gap) + 1.0 - $plate_gap}] $strap
-        }
-    }
-}
-set mim_right [expr {$mim_x + 3.0 + $columns * ($plate_w + $plate_gap) - $plate_gap}]
-set mim_top [expr {$base_y + $plate_rows * ($plate_h + $plate_gap) - $plate_gap}]
-rect metal3 [expr {$mim_x + 3.0}] $base_y $mim_right $mim_top
-hwire metal4 [expr {$base_y - 1.0}] [expr {$mim_x + 1.0}] [expr {$mim_right - 1.0}] $strap
-hwire metal4 [expr {$mim_top + 1.0}] [expr {$mim_x + 1.0}] [expr {$mim_right - 1.0}] $strap
-vwire metal4 [expr {$mim_x + 1.0}] [expr {$base_y - 1.0}] [expr {$mim_top + 1.0}] $strap
-
-# Capacitor plate to its spine through a transistor row, where no track runs
-hwire metal4 $mim_y $spine_x(cap) [expr {$mim_x + 1.0}] $strap
-via3 $spine_x(cap) $mim_y
-via2 $spine_x(cap) $mim_y
-square $spine_x(cap) $mim_y 0.6
-paint metal3
-set spine_low(cap) [expr {min($spine_low(cap), $mim_y)}]
-set spine_high(cap) [expr {max($spine_high(cap), $mim_y)}]
-set vss_y [expr {$base_y + 2.0}]
-hwire metal3 $vss_y $spine_x(vss) [expr {$mim_x + 4.0}] $strap
-via2 $spine_x(vss) $vss_y
-set spine_low(vss) [expr {min($spine_low(vss), $vss_y)}]
+# Capacitor straps to their spines
+hwire metal4 $cap_y $spine_x(cap) $bar_x $strap_width
+hwire metal4 $vss_y $spine_x(vss) [expr {$mim_x + 1.0}] $strap_width
+landing $spine_x(cap) $cap_y
+landing $spine_x(vss) $vss_y
 
 foreach net $spine_nets {
     vwire metal2 $spine_x($net) $spine_low($net) $spine_high($net) $spine_width
