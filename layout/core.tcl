@@ -568,25 +568,25 @@ set y [expr {$y + $block_gap}]
 set y [resistor_block $unit_cell $array_columns $segments $y 1 array_node]
 
 # Spines, one vertical wire a net left of the blocks, the longest nearest the blocks
-# with the quiet nets between them
+# with the quiet nets between them. A net on a single track needs none: its track
+# ends at the edge of the blocks, labelled there if it is a port.
 puts "core: wiring spines"
 foreach entry [concat $tracks [list [list cap $cap_y {}] [list vss $vss_y {}]]] {
     lassign $entry net ty
-    if {![info exists spine_low($net)]} {
-        set spine_low($net) $ty
-        set spine_high($net) $ty
-    }
-    set spine_low($net) [expr {min($spine_low($net), $ty)}]
-    set spine_high($net) [expr {max($spine_high($net), $ty)}]
+    if {![info exists levels($net)]} { set levels($net) {} }
+    if {$ty ni $levels($net)} { lappend levels($net) $ty }
 }
 set signals {}
 set supplies {}
-foreach net [array names spine_low] {
+foreach net [lsort [array names levels]] {
+    if {[llength $levels($net)] == 1} { continue }
+    set spine_low($net) [tcl::mathfunc::min {*}$levels($net)]
+    set spine_high($net) [tcl::mathfunc::max {*}$levels($net)]
     set entry [list $net [expr {$spine_high($net) - $spine_low($net)}]]
     if {$net in $quiet} { lappend supplies $entry } else { lappend signals $entry }
 }
-set signals [lmap entry [lsort -real -decreasing -index 1 [lsort -index 0 $signals]] { lindex $entry 0 }]
-set supplies [lmap entry [lsort -real -decreasing -index 1 [lsort -index 0 $supplies]] { lindex $entry 0 }]
+set signals [lmap entry [lsort -real -decreasing -index 1 $signals] { lindex $entry 0 }]
+set supplies [lmap entry [lsort -real -decreasing -index 1 $supplies] { lindex $entry 0 }]
 set spine_nets {}
 foreach net $signals {
     lappend spine_nets $net
@@ -595,15 +595,25 @@ foreach net $signals {
         set supplies [lrange $supplies 1 end]
     }
 }
+set spine_nets [concat $spine_nets $supplies]
 set x [expr {-$block_gap}]
 foreach net $spine_nets {
     set spine_x($net) $x
     set x [expr {$x - $spine_pitch}]
 }
+set edge -1.0
 foreach entry $tracks {
     lassign $entry net ty tx
-    hwire metal3 $ty $tx $spine_x($net) $track_width
-    via2 $spine_x($net) $ty
+    if {[info exists spine_x($net)]} {
+        hwire metal3 $ty $tx $spine_x($net) $track_width
+        via2 $spine_x($net) $ty
+    } else {
+        hwire metal3 $ty $tx $edge $track_width
+        if {$net in $ports && ![info exists labelled($net)]} {
+            tag $net $edge $ty metal3
+            set labelled($net) 1
+        }
+    }
 }
 
 # Capacitor straps to their spines
@@ -621,7 +631,7 @@ foreach net $spine_nets {
 
 # Write the layout
 select top cell
-puts "core: bounding box [lmap value [box values] {expr {$value * $unit}}] um"
+puts "core: bounding box [lmap value [box values] {format %.2f [expr {$value * $unit}]}] um"
 set output [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "core.gds"}]
 gds write $output
 puts "core: wrote $output"
