@@ -11,7 +11,8 @@ res_high_po unit counts times the 0.2 V reference. A 6-bit trim bus selects the 
 
 This is a first cut. Every block is transistors and simulated at the three corners, but the
 converter misses several rows of the specification (see the results below and
-`signoff/pending`). Nothing is drawn yet.
+`signoff/pending`). The core is drawn and matches its schematic, but the converter is still
+simulated from the schematic.
 
 ## Block diagram
 
@@ -104,6 +105,51 @@ make test    # runs the tcltest suite and the whole signoff run, then prints sig
 `make test` is the command that CI calls (`.ci/run`). To work on one bench at one corner,
 run for example `signoff sim signoff/kavrelaxcco.toml sweep --corner tt`.
 
+### Drawing the core
+
+The core is drawn by `layout/core.tcl`, a Magic script that places the kit's own device
+generators and wires them with explicit paths and vias. Draw and check it with:
+
+```
+make layout                                        # writes build/layout/core.gds
+signoff run signoff/core.toml --only drc,lvs       # DRC in KLayout and Magic, LVS against cells/core.spice
+signoff extract signoff/core.toml core             # quick match, writes build/extracted/core.spice
+make picture                                       # redraws doc/core_layout.png
+```
+
+Every size and count is held in the tables at the top of the script (transistors, rows,
+resistor strings, capacitor plates), and the placement is derived from them. When a cell
+file is resized, you edit those tables to match, and the rows, channels and spines follow.
+A transistor of several units is drawn as that many nf=1 devices, which LVS adds back
+together.
+
+| Block | Placement |
+|---|---|
+| Tail mirror, xmtd1..4 and xmtail1..4 | one row, ABBA ABBA, a dummy at each end |
+| Bleed, xmbla and xmblb | one row, interleaved, dummies at the ends |
+| M1/M2, M5/M6, M7/M8 | one row each, two units a device in ABBA, dummies at the ends |
+| xm13/xm3 and their copies xm4a/xm4b | one row, copies outside the diodes, dummies at the ends |
+| xms1/xms2 | one row, ABBA, in its own n-well on iswing |
+| xmpre | alone |
+| Resistor array | 275 units in 5 rows of 55 inside a frame of dummies and a substrate ring; R_bias, R_PTAT and R_eq are split in halves around R_s, so all four share the array's centroid |
+| xrxa, xrxb | five 15 um segments each in one row, vr0 in the middle, a dummy at each end |
+| Timing capacitor | four plates in a 2 x 2 block, right of the transistor rows |
+
+Each transistor row has a channel of third-metal tracks below it for drains, sources and
+body and one above it for gates. The tracks run left to second-metal spines, one a net,
+with vss, vdd and iswing placed between the long signal spines to keep coupling low. The
+ends of the resistor strings have tracks of their own inside their row. The ports are
+labelled on the spines, or at the left edge of the blocks for a net of one track. The taps
+tap0 to tap62 are labelled on the first-metal jumpers inside the array, where the tap
+selector must reach them from above.
+
+![Core layout](doc/core_layout.png)
+
+Note that Magic extracts about 23 fF of fringe capacitance between the plates of each MIM
+plate, so the cap node carries about 130 fF of parasitics besides the 2 pF. The wiring
+of vr and ramp extracts at about 40 fF each, against the 15 and 20 fF that the schematic
+assumed.
+
 ### Trimming
 
 The trim procedure is `trim/trim.tcl` (package `trim`). Measure the frequency at 2 and 8 uA
@@ -123,12 +169,13 @@ whole procedure in simulation.
 | meas, trim | frequency, duty, best-fit and trim-law measurements, and the trim procedure |
 | tests | tcltest suite, its cases, and the planted faults |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | design review and design failures |
+| layout | the Magic script that draws the core |
+| doc | design review, design failures and the layout picture |
 
 ## CI
 
-`.ci/run` installs Tcl, ngspice, make and patch where they are missing, checks for signoff
-and the PDK, and runs `make test`. Its last line is 'N passed, N failed'. On a clean clone
+`.ci/run` installs Tcl, ngspice, make and patch where they are missing, checks for signoff,
+Magic and the PDK, and runs `make test`, which draws the core first. Its last line is 'N passed, N failed'. On a clean clone
 with 8 cores it took 9 minutes of wall time (run of 2026-12-25), nearly all of it the
 signoff run; the tcltest suite takes under a second.
 
