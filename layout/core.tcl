@@ -191,7 +191,7 @@ proc resistor_cell {w l} {
         pad [expr {($by2 + $y2) / 2.0}] body [expr {$by2 - 0.5}]]
 }
 
-# Every horizontal track ends on its net's spine: {net y x}
+# Horizontal tracks, kept until the spines are placed: {net y x}
 set tracks {}
 proc track {net y x} {
     global tracks
@@ -545,17 +545,17 @@ proc narrow_node {string k} { return "" }
 
 # Main array: outer strings split in halves around the innermost one
 puts "core: placing resistor arrays"
-set head {}
-set tail {}
+set inward {}
+set outward {}
 foreach {string units first last} [lrange $strings 0 end-4] {
     set half [expr {$units / 2}]
     set middle [array_node $string $half]
     if {$middle eq ""} { set middle ${string}_$half }
-    lappend head [list $string 1 $half $first $middle]
-    set tail [linsert $tail 0 [list $string [expr {$half + 1}] [expr {$units - $half}] $middle $last]]
+    lappend inward [list $string 1 $half $first $middle]
+    set outward [linsert $outward 0 [list $string [expr {$half + 1}] [expr {$units - $half}] $middle $last]]
 }
 lassign [lrange $strings end-3 end] string units first last
-set segments [concat $head [list [list $string 1 $units $first $last]] $tail]
+set segments [concat $inward [list [list $string 1 $units $first $last]] $outward]
 
 set narrow_segments {}
 foreach {string first last} $narrow_strings {
