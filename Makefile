@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/kavrelaxcco.toml
 GENERATED := cells/resistor_array.spice cells/tap_selector.spice
 
-.PHONY: all cells run test unit signoff pending clean
+.PHONY: all cells layout picture run test unit signoff pending clean
 
 all: cells
 
@@ -16,6 +16,22 @@ cells: build/cells/resistor_array.spice
 build/cells/resistor_array.spice: tools/gen_core_arrays.tcl
 	mkdir -p build/cells
 	$(TCLSH) tools/gen_core_arrays.tcl build/cells
+
+# Draw the core with Magic in batch
+layout: build/layout/core.gds
+
+# Magic exits with 0 after a script error, so the log must show the written file
+build/layout/core.gds: layout/core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && PDK_ROOT=$(PDK_ROOT) CORE_GDS=core.gds magic -dnull -noconsole \
+	    -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > magic.log 2>&1 || true
+	grep '^core:' build/layout/magic.log || true
+	grep -q '^core: wrote' build/layout/magic.log || { tail -n 20 build/layout/magic.log; rm -f $@; exit 1; }
+
+# Picture of the core for the documents
+picture: build/layout/core.gds
+	GDS=build/layout/core.gds PNG=doc/core_layout.png WIDTH=800 klayout -zz -r tools/layout_png.py
 
 # Frequency against current at tt
 run:
@@ -33,7 +49,7 @@ pending:
 	@echo "Pending items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
-test: cells
+test: cells layout
 	@passed=0; failed=0; \
 	echo "test: unit tests"; \
 	if $(TCLSH) tests/all.tcl | tee build/unit.log; then :; fi; \

@@ -1,0 +1,638 @@
+# Converter core layout
+
+# Transistors of threshold.spice and steering.spice: total width, length, units in parallel, drain, gate, source
+set transistors {
+    xmtd1    nfet_01v8      1    2    1  itail  itail  vss
+    xmtd2    nfet_01v8      1    2    1  itail  itail  vss
+    xmtd3    nfet_01v8      1    2    1  itail  itail  vss
+    xmtd4    nfet_01v8      1    2    1  itail  itail  vss
+    xmtail1  nfet_01v8      1    2    1  tail   itail  vss
+    xmtail2  nfet_01v8      1    2    1  tail   itail  vss
+    xmtail3  nfet_01v8      1    2    1  tail   itail  vss
+    xmtail4  nfet_01v8      1    2    1  tail   itail  vss
+    xmbla    nfet_01v8      0.5  4    1  pa     itail  vss
+    xmblb    nfet_01v8      0.5  4    1  pb     itail  vss
+    xm1      nfet_01v8_lvt  4    0.5  2  pa     ramp   tail
+    xm2      nfet_01v8_lvt  4    0.5  2  pb     vr     tail
+    xm5      nfet_01v8_lvt  2    0.5  2  ramp   vmid   steer
+    xm6      nfet_01v8_lvt  2    0.5  2  chg    vr     steer
+    xmpre    nfet_01v8      0.42 0.15 1  cap    flag   vr0
+    xm13     pfet_01v8_lvt  2    0.5  1  pa     pa     vdd
+    xm3      pfet_01v8_lvt  2    0.5  1  pb     pb     vdd
+    xm4a     pfet_01v8_lvt  2    0.5  1  xa     pa     vdd
+    xm4b     pfet_01v8_lvt  2    0.5  1  xb     pb     vdd
+    xm7      pfet_01v8_lvt  8    1    2  chg    chg    vdd
+    xm8      pfet_01v8_lvt  8    1    2  ramp   chg    vdd
+    xms1     pfet_01v8_lvt  8    0.5  2  vr     xa     iswing
+    xms2     pfet_01v8_lvt  8    0.5  2  vr0    xb     iswing
+}
+
+# Transistor rows from bottom to top: body net and order of units, "-" is a dummy
+set rows {
+    tail    vss     {- xmtd1 xmtail1 xmtail2 xmtd2 xmtd3 xmtail3 xmtail4 xmtd4 -}
+    bleed   vss     {- xmbla xmblb -}
+    pair    vss     {- xm1 xm2 xm2 xm1 -}
+    steer   vss     {- xm5 xm6 xm6 xm5 -}
+    pre     vss     {xmpre}
+    load    vdd     {- xm4a xm13 xm3 xm4b -}
+    mirror  vdd     {- xm7 xm8 xm8 xm7 -}
+    swing   iswing  {- xms1 xms2 xms2 xms1 -}
+}
+
+# Resistor strings of resistor_array.spice, outermost first: units, first and last net
+set unit_resistor {w 1.41 l 9.2}
+set strings {
+    bias   200  vss   force
+    ptat    60  vss   rptat
+    eq      13  vr0   vr
+    delay    2  ramp  cap
+}
+set tap_first 137
+set tap_count 63
+set array_columns 55
+
+# Narrow resistors of the threshold cell, each drawn as equal segments in series
+set narrow_resistor {w 0.35 l 75 segments 5}
+set narrow_strings {
+    xrxa  xa   vr0
+    xrxb  vr0  xb
+}
+
+# Timing capacitor plates
+set capacitor {w 15.81 l 15.81 plates 4 columns 2}
+
+# Routing in um
+set track_pitch 1.0
+set track_width 0.4
+set stub_width 0.28
+set spine_pitch 1.6
+set spine_width 0.6
+set strap_width 0.6
+set channel_margin 0.7
+set block_gap 4.0
+set ring_clearance 1.5
+set quiet {vss vdd iswing}
+# The kit's resistor generator spaces array units by these amounts
+set resistor_space_x 0.48
+set resistor_space_y 0.52
+
+set ports {vdd vss ramp cap vr vr0 vmid force rptat itail iswing flag steer pa pb}
+for {set k 0} {$k < $tap_count} {incr k} { lappend ports tap$k }
+
+puts "core: drawing from [info script]"
+snap internal
+set unit [magic::i2u 1]
+
+# Paint and via helpers, coordinates in um
+proc grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc setbox {x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    setbox [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc square {x y size} {
+    set half [expr {$size / 2.0}]
+    setbox [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc mcon {x y} { square $x $y 0.17; sky130::mcon_draw }
+proc via1 {x y} { square $x $y 0.26; sky130::via1_draw }
+proc via2 {x y} { square $x $y 0.28; sky130::via2_draw }
+proc via3 {x y} { square $x $y 0.32; sky130::via3_draw }
+
+# On a drain or source strip the first metal must grow along the strip, not across it
+proc strip_via1 {x y} {
+    square $x $y 0.26
+    paint via1
+    setbox [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    paint metal1
+    paint metal2
+}
+
+# Land a fourth-metal strap on a spine
+proc landing {x y} {
+    via3 $x $y
+    via2 $x $y
+    square $x $y 0.6
+    paint metal3
+}
+
+proc place {cell x y} {
+    setbox $x $y $x $y
+    getcell $cell child 0 0
+}
+
+proc tag {net x y layer} {
+    square $x $y 0.1
+    label $net center $layer
+}
+
+# Return the bounding box in um of some layers of the loaded cell
+proc extent {layers} {
+    global unit
+    box values -1000000 -1000000 1000000 1000000
+    select clear
+    select area $layers
+    set box [select bbox]
+    select clear
+    return [lmap value $box {expr {$value * $unit}}]
+}
+
+# Make a transistor unit cell and measure its terminals
+proc mos_cell {type w l} {
+    global mos_cells unit
+    set key "$type $w $l"
+    if {[info exists mos_cells($key)]} { return $mos_cells($key) }
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf 1 m 1 \
+        topc 1 botc 0 guard 1]
+    load $name
+    set ring [lmap value [property FIXED_BBOX] {expr {$value * $unit}}]
+    set all [extent *]
+    set contact [expr {[string match n* $type] ? "ndiffc" : "pdiffc"}]
+    lassign [extent $contact] cx1 cy1 cx2 cy2
+    lassign [extent polycont] gx1 gy1 gx2 gy2
+    set sd_y [expr {($cy1 + $cy2) / 2.0}]
+    set contact_y [expr {($gy1 + $gy2) / 2.0}]
+
+    # Lift the gate via clear of the drain and source vias on short devices
+    set gate_y [expr {max($contact_y, $cy2 + 0.33, $sd_y + 0.5)}]
+    set cell [dict create name $name ring $ring all $all \
+        left [expr {$cx1 + 0.085}] right [expr {$cx2 - 0.085}] sd_y $sd_y \
+        gate_x [expr {($gx1 + $gx2) / 2.0}] contact_y $contact_y gate_y $gate_y]
+    set mos_cells($key) $cell
+    return $cell
+}
+
+# Make a resistor unit cell and measure its end pads
+proc resistor_cell {w l} {
+    set type res_high_po_[string map {. p} [format %.2f $w]]
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l m 1 nx 1 guard 0]
+    load $name
+    lassign [extent xpolycontact] x1 y1 x2 y2
+    lassign [extent ppolyres] bx1 by1 bx2 by2
+    return [dict create name $name width [expr {$x2 - $x1}] height [expr {$y2 - $y1}] \
+        pad [expr {($by2 + $y2) / 2.0}] body [expr {$by2 - 0.5}]]
+}
+
+# Horizontal tracks, kept until the spines are placed: {net y x}
+set tracks {}
+proc track {net y x} {
+    global tracks
+    lappend tracks [list $net $y $x]
+}
+
+# Order the nets of a channel with a quiet net between signals where one is at hand
+proc channel_order {terminals} {
+    global quiet
+    set signals {}
+    set supplies {}
+    foreach terminal $terminals {
+        set net [lindex $terminal 0]
+        if {$net in $signals || $net in $supplies} { continue }
+        if {$net in $quiet} { lappend supplies $net } else { lappend signals $net }
+    }
+    set half [expr {([llength $signals] + 1) / 2}]
+    return [concat [lrange $signals 0 $half-1] $supplies [lrange $signals $half end]]
+}
+
+# Take terminals {net x y} on second metal to their tracks and record the tracks
+proc stubs {terminals track_y} {
+    global stub_width
+    foreach terminal $terminals {
+        lassign $terminal net x y
+        set ty [dict get $track_y $net]
+        vwire metal2 $x $y $ty $stub_width
+        via2 $x $ty
+        track $net $ty $x
+    }
+}
+
+# Generate every cell first, then draw the top cell
+puts "core: generating device cells"
+foreach {name type w l units drain gate source} $transistors {
+    set device($name) [list $type [expr {double($w) / $units}] $l $units $drain $gate $source]
+}
+foreach {row body order} $rows {
+    set first [lsearch -inline -not $order -]
+    lassign $device($first) type w l
+    foreach name $order {
+        if {$name eq "-"} { continue }
+        lassign $device($name) other_type other_w other_l units
+        if {$other_type ne $type || $other_w != $w || $other_l != $l} {
+            error "row $row mixes unit sizes at $name"
+        }
+        if {[llength [lsearch -all $order $name]] != $units} {
+            error "row $row places $name a different number of times than its $units units"
+        }
+    }
+    set row_cell($row) [mos_cell $type $w $l]
+}
+dict with unit_resistor {
+    set unit_cell [resistor_cell $w $l]
+}
+dict with narrow_resistor {
+    set narrow_cell [resistor_cell $w [expr {double($l) / $segments}]]
+}
+dict with capacitor {
+    set plate_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1]
+    load $plate_cell
+    set plate_all [extent metal3]
+    set plate_top [extent mimcapcontact]
+}
+
+cellname create core
+load core
+box values 0 0 0 0
+
+# Transistor rows, each with a channel of tracks below it for drains, sources and body,
+# and one above it for gates; the spines run left of every block
+puts "core: placing transistor rows"
+set y 0.0
+set mos_right 0.0
+set gates {}
+set row_centres {}
+foreach {row body order} [concat $rows {{} {} {}}] {
+    set y [expr {$y + $channel_margin}]
+    set gate_tracks {}
+    foreach net [channel_order $gates] {
+        dict set gate_tracks $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    if {$row eq ""} {
+        stubs $gates $gate_tracks
+        break
+    }
+
+    # Drains and sources of the units, left strip first, and the body at the ring corner
+    set cell $row_cell($row)
+    lassign [dict get $cell ring] rx1 ry1 rx2 ry2
+    lassign [dict get $cell all] ax1 ay1 ax2 ay2
+    set pitch [expr {$rx2 - $rx1}]
+    set terminals {}
+    set placed {}
+    set x [expr {-$rx1}]
+    foreach name $order {
+        if {$name eq "-"} {
+            set nets [list $body $body $body]
+        } else {
+            lassign $device($name) type w l count drain gate source
+            set nets [list $drain $gate $source]
+        }
+        lappend terminals [list [lindex $nets 0] [expr {$x + [dict get $cell left]}] strip]
+        lappend terminals [list [lindex $nets 2] [expr {$x + [dict get $cell right]}] strip]
+        lappend placed [list $x [lindex $nets 1]]
+        set x [expr {$x + $pitch}]
+    }
+    lappend terminals [list $body 0.0 ring]
+    set mos_right [expr {max($mos_right, $x + $rx1 + ($ax2 - $rx2))}]
+
+    set strip_tracks {}
+    foreach net [channel_order $terminals] {
+        dict set strip_tracks $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    set y [expr {$y - $track_pitch + $channel_margin}]
+    stubs $gates $gate_tracks
+
+    # Place the units and bring their terminals to second metal
+    set origin_y [expr {$y - $ay1}]
+    set sd_y [expr {$origin_y + [dict get $cell sd_y]}]
+    set contact_y [expr {$origin_y + [dict get $cell contact_y]}]
+    set gate_y [expr {$origin_y + [dict get $cell gate_y]}]
+    set body_y [expr {$origin_y + $ry1}]
+    lappend row_centres $sd_y
+    set stubbed {}
+    foreach terminal $terminals {
+        lassign $terminal net x kind
+        if {$kind eq "ring"} {
+            mcon $x $body_y
+            via1 $x $body_y
+            lappend stubbed [list $net $x $body_y]
+        } else {
+            strip_via1 $x $sd_y
+            lappend stubbed [list $net $x $sd_y]
+        }
+    }
+    stubs $stubbed $strip_tracks
+    set gates {}
+    foreach entry $placed {
+        lassign $entry x net
+        place [dict get $cell name] $x $origin_y
+        set gx [expr {$x + [dict get $cell gate_x]}]
+        vwire metal1 $gx $contact_y $gate_y 0.26
+        via1 $gx $gate_y
+        lappend gates [list $net $gx $gate_y]
+    }
+    set y [expr {$origin_y + $ay2}]
+}
+set mos_top $y
+
+# Timing capacitor right of the transistor rows: bottom plates joined on third metal,
+# top plates on fourth metal around them. Both straps cross the rows at their diffusion,
+# where no track runs, so their landings on the spines are clear.
+puts "core: placing the timing capacitor"
+lassign $plate_all px1 py1 px2 py2
+lassign $plate_top tx1 ty1 tx2 ty2
+set plate_w [expr {$px2 - $px1}]
+set plate_h [expr {$py2 - $py1}]
+set plate_gap 1.2
+set plate_columns [dict get $capacitor columns]
+set plate_rows [expr {[dict get $capacitor plates] / $plate_columns}]
+set vss_y [lindex $row_centres 0]
+set cap_y [lindex $row_centres 1]
+set mim_x [expr {$mos_right + $block_gap}]
+set plates_x [expr {$mim_x + 3.0}]
+set base_y [expr {$vss_y - 3.0}]
+set mim_right [expr {$plates_x + $plate_columns * ($plate_w + $plate_gap) - $plate_gap}]
+set mim_top [expr {$base_y + $plate_rows * ($plate_h + $plate_gap) - $plate_gap}]
+set north_y [expr {$mim_top + 1.0}]
+set south_y [expr {$base_y - 1.0}]
+for {set row 0} {$row < $plate_rows} {incr row} {
+    for {set column 0} {$column < $plate_columns} {incr column} {
+        set ox [expr {$plates_x + $column * ($plate_w + $plate_gap) - $px1}]
+        set oy [expr {$base_y + $row * ($plate_h + $plate_gap) - $py1}]
+        place $plate_cell $ox $oy
+        set cx [expr {$ox + ($tx1 + $tx2) / 2.0}]
+        if {$row < $plate_rows / 2} {
+            vwire metal4 $cx [expr {$oy + $ty1 + 1.0}] $south_y $strap_width
+        } else {
+            vwire metal4 $cx [expr {$oy + $ty2 - 1.0}] $north_y $strap_width
+        }
+    }
+}
+rect metal3 $mim_x $base_y $mim_right $mim_top
+set bar_x [expr {$mim_x - 1.5}]
+hwire metal4 $north_y $bar_x [expr {$mim_right + 1.0}] $strap_width
+hwire metal4 $south_y $plates_x [expr {$mim_right + 1.0}] $strap_width
+vwire metal4 [expr {$mim_right + 1.0}] $south_y $north_y $strap_width
+vwire metal4 $bar_x $north_y $cap_y $strap_width
+via3 [expr {$mim_x + 1.0}] $vss_y
+if {$cap_y - $vss_y < 2.0 || $cap_y > $mim_top} { error "the capacitor straps do not fit the transistor rows" }
+set y [expr {max($mos_top, $north_y + $strap_width) + $block_gap}]
+
+# Draw a serpentine resistor block: chain of segments {string first count entry exit},
+# units in rows of an odd number of columns, dummies around them and a substrate ring
+proc resistor_block {cell columns segments y0 frame_rows node_name} {
+    global track_pitch resistor_space_x resistor_space_y ring_clearance
+    set pitch_x [expr {[dict get $cell width] + $resistor_space_x}]
+    set pitch_y [expr {[dict get $cell height] + $resistor_space_y}]
+    set pad [dict get $cell pad]
+    set body [dict get $cell body]
+    set half_width [expr {[dict get $cell width] / 2.0}]
+    set half_height [expr {[dict get $cell height] / 2.0}]
+    set jumper [expr {min(0.5, [dict get $cell width])}]
+    set total 0
+    foreach segment $segments { incr total [lindex $segment 2] }
+    set row_count [expr {($total + $columns - 1) / $columns}]
+    if {$row_count > 1 && $columns % 2 == 0} { error "a serpentine of several rows needs an odd column count" }
+    set frame [expr {$frame_rows ? 1 : 0}]
+    set first_row [expr {-$frame}]
+    set last_row [expr {$row_count - 1 + $frame}]
+
+    # Unit centres, with the frame columns at -1 and columns
+    set x0 [expr {$ring_clearance + 0.5 + $pitch_x / 2.0}]
+    set y0 [expr {$y0 + $ring_clearance + 0.5}]
+    set x_of [list apply {{x0 pitch column} {expr {$x0 + ($column + 1) * $pitch}}} $x0 $pitch_x]
+    set centre_y {}
+    for {set row $first_row} {$row <= $last_row} {incr row} {
+        dict set centre_y $row [expr {$y0 + ($row + $frame + 0.5) * $pitch_y}]
+    }
+
+    # Dummies around the units, all tied to vss
+    set name [dict get $cell name]
+    for {set row $first_row} {$row <= $last_row} {incr row} {
+        set cy [dict get $centre_y $row]
+        set dummy_columns [list -1 $columns]
+        if {$row < 0 || $row >= $row_count} {
+            for {set column 0} {$column < $columns} {incr column} { lappend dummy_columns $column }
+        }
+        foreach column $dummy_columns {
+            place $name [{*}$x_of $column] $cy
+        }
+    }
+    set bottom [expr {[dict get $centre_y $first_row] - $pad}]
+    set top [expr {[dict get $centre_y $last_row] + $pad}]
+    foreach column [list -1 $columns] {
+        vwire metal1 [{*}$x_of $column] $bottom $top $jumper
+    }
+    if {$frame_rows} {
+        foreach row [list -1 $row_count] {
+            foreach end {-1 1} {
+                hwire metal1 [expr {[dict get $centre_y $row] + $end * $pad}] \
+                    [{*}$x_of -1] [{*}$x_of $columns] $jumper
+            }
+        }
+    }
+
+    # Substrate ring on first metal, joined to the frame
+    set ring_x1 [expr {[{*}$x_of -1] - $half_width - $ring_clearance}]
+    set ring_x2 [expr {[{*}$x_of $columns] + $half_width + $ring_clearance}]
+    set ring_y1 [expr {[dict get $centre_y $first_row] - $half_height - $ring_clearance}]
+    set ring_y2 [expr {[dict get $centre_y $last_row] + $half_height + $ring_clearance}]
+    # The sides stop short of the corners, where only first metal joins them, so that
+    # no two contact strips overlap
+    set inner_y1 [expr {$ring_y1 + 0.6}]
+    set inner_y2 [expr {$ring_y2 - 0.6}]
+    foreach side [list [list $ring_x1 $ring_y1 $ring_x2 $ring_y1] [list $ring_x1 $ring_y2 $ring_x2 $ring_y2] \
+                      [list $ring_x1 $inner_y1 $ring_x1 $inner_y2] [list $ring_x2 $inner_y1 $ring_x2 $inner_y2]] {
+        lassign $side x1 y1 x2 y2
+        setbox [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+        sky130::subconn_draw
+        sky130::mcon_draw
+    }
+    foreach x [list $ring_x1 $ring_x2] {
+        vwire metal1 $x $ring_y1 $inner_y1 0.23
+        vwire metal1 $x $inner_y2 $ring_y2 0.23
+    }
+    foreach column [list -1 $columns] {
+        set x [{*}$x_of $column]
+        set edge [expr {$column < 0 ? $ring_x1 : $ring_x2}]
+        hwire metal1 [dict get $centre_y 0] $x $edge $jumper
+    }
+
+    # Units along the chain, alternating direction in each row
+    set index 0
+    set terminals {}
+    foreach segment $segments {
+        lassign $segment string first count entry exit
+        for {set k 0} {$k < $count} {incr k} {
+            set row [expr {$index / $columns}]
+            set step [expr {$index % $columns}]
+            set column [expr {$row % 2 == 0 ? $step : $columns - 1 - $step}]
+            set cx [{*}$x_of $column]
+            set cy [dict get $centre_y $row]
+            place $name $cx $cy
+            set in_end [expr {$step % 2 == 0 ? -1 : 1}]
+            if {$k == 0} {
+                lappend terminals [list $entry $cx [expr {$cy + $in_end * $pad}] $in_end $row]
+            }
+            if {$k == $count - 1} {
+                lappend terminals [list $exit $cx [expr {$cy - $in_end * $pad}] [expr {-$in_end}] $row]
+            } else {
+                # Join to the next unit of the chain
+                set next [expr {$index + 1}]
+                set next_row [expr {$next / $columns}]
+                set node [{*}$node_name $string [expr {$first + $k}]]
+                if {$next_row == $row} {
+                    set next_step [expr {$next % $columns}]
+                    set next_column [expr {$row % 2 == 0 ? $next_step : $columns - 1 - $next_step}]
+                    set jy [expr {$cy - $in_end * $pad}]
+                    set nx [{*}$x_of $next_column]
+                    hwire metal1 $jy $cx $nx $jumper
+                    if {$node ne ""} { tag $node [expr {($cx + $nx) / 2.0}] $jy metal1 }
+                } else {
+                    set ny [dict get $centre_y $next_row]
+                    vwire metal1 $cx [expr {$cy + $pad}] [expr {$ny - $pad}] $jumper
+                    if {$node ne ""} { tag $node $cx [expr {($cy + $ny) / 2.0}] metal1 }
+                }
+            }
+            incr index
+        }
+    }
+    lappend terminals [list vss [{*}$x_of -1] [expr {[dict get $centre_y 0] - $pad}] -1 0]
+
+    # Take every end of a string to its own track across the row, top ends from the
+    # top down and bottom ends from the bottom up
+    foreach terminal $terminals {
+        set key "[lindex $terminal 4],[lindex $terminal 3]"
+        if {![info exists ends($key)]} { set ends($key) 0 }
+        incr ends($key)
+    }
+    for {set row 0} {$row < $row_count} {incr row} {
+        foreach end {-1 1} { if {![info exists ends($row,$end)]} { set ends($row,$end) 0 } }
+        if {($ends($row,-1) + $ends($row,1) - 1) * $track_pitch > 2 * $body} {
+            error "too many string ends in resistor row $row"
+        }
+    }
+    foreach terminal $terminals {
+        lassign $terminal net x y end row
+        set key "$row,$end"
+        if {![info exists used($key)]} { set used($key) 0 }
+        set ty [expr {[dict get $centre_y $row] + $end * ($body - $used($key) * $track_pitch)}]
+        incr used($key)
+        via1 $x $y
+        stubs [list [list $net $x $y]] [dict create $net $ty]
+    }
+    return [expr {$ring_y2 + 0.3}]
+}
+
+# Name the node after unit k of a string, or nothing for an unlabelled inner node
+proc array_node {string k} {
+    global tap_first tap_count
+    if {$string eq "bias" && $k >= $tap_first && $k < $tap_first + $tap_count} {
+        return tap[expr {$k - $tap_first}]
+    }
+    return ""
+}
+proc narrow_node {string k} { return "" }
+
+# Main array: outer strings split in halves around the innermost one
+puts "core: placing resistor arrays"
+set inward {}
+set outward {}
+foreach {string units first last} [lrange $strings 0 end-4] {
+    set half [expr {$units / 2}]
+    set middle [array_node $string $half]
+    if {$middle eq ""} { set middle ${string}_$half }
+    lappend inward [list $string 1 $half $first $middle]
+    set outward [linsert $outward 0 [list $string [expr {$half + 1}] [expr {$units - $half}] $middle $last]]
+}
+lassign [lrange $strings end-3 end] string units first last
+set segments [concat $inward [list [list $string 1 $units $first $last]] $outward]
+
+set narrow_segments {}
+foreach {string first last} $narrow_strings {
+    lappend narrow_segments [list $string 1 [dict get $narrow_resistor segments] $first $last]
+}
+set narrow_columns [expr {[llength $narrow_segments] * [dict get $narrow_resistor segments]}]
+
+set y [resistor_block $narrow_cell $narrow_columns $narrow_segments $y 0 narrow_node]
+set y [expr {$y + $block_gap}]
+set y [resistor_block $unit_cell $array_columns $segments $y 1 array_node]
+
+# Spines, one vertical wire a net left of the blocks, the longest nearest the blocks
+# with the quiet nets between them. A net on a single track needs none: its track
+# ends at the edge of the blocks, labelled there if it is a port.
+puts "core: wiring spines"
+foreach entry [concat $tracks [list [list cap $cap_y {}] [list vss $vss_y {}]]] {
+    lassign $entry net ty
+    if {![info exists levels($net)]} { set levels($net) {} }
+    if {$ty ni $levels($net)} { lappend levels($net) $ty }
+}
+set signals {}
+set supplies {}
+foreach net [lsort [array names levels]] {
+    if {[llength $levels($net)] == 1} { continue }
+    set spine_low($net) [tcl::mathfunc::min {*}$levels($net)]
+    set spine_high($net) [tcl::mathfunc::max {*}$levels($net)]
+    set entry [list $net [expr {$spine_high($net) - $spine_low($net)}]]
+    if {$net in $quiet} { lappend supplies $entry } else { lappend signals $entry }
+}
+set signals [lmap entry [lsort -real -decreasing -index 1 $signals] { lindex $entry 0 }]
+set supplies [lmap entry [lsort -real -decreasing -index 1 $supplies] { lindex $entry 0 }]
+set spine_nets {}
+foreach net $signals {
+    lappend spine_nets $net
+    if {[llength $supplies] > 0} {
+        lappend spine_nets [lindex $supplies 0]
+        set supplies [lrange $supplies 1 end]
+    }
+}
+set spine_nets [concat $spine_nets $supplies]
+set x [expr {-$block_gap}]
+foreach net $spine_nets {
+    set spine_x($net) $x
+    set x [expr {$x - $spine_pitch}]
+}
+set edge -1.0
+foreach entry $tracks {
+    lassign $entry net ty tx
+    if {[info exists spine_x($net)]} {
+        hwire metal3 $ty $tx $spine_x($net) $track_width
+        via2 $spine_x($net) $ty
+    } else {
+        hwire metal3 $ty $tx $edge $track_width
+        if {$net in $ports && ![info exists labelled($net)]} {
+            tag $net $edge $ty metal3
+            set labelled($net) 1
+        }
+    }
+}
+
+# Capacitor straps to their spines
+hwire metal4 $cap_y $spine_x(cap) $bar_x $strap_width
+hwire metal4 $vss_y $spine_x(vss) [expr {$mim_x + 1.0}] $strap_width
+landing $spine_x(cap) $cap_y
+landing $spine_x(vss) $vss_y
+
+foreach net $spine_nets {
+    vwire metal2 $spine_x($net) $spine_low($net) $spine_high($net) $spine_width
+    if {$net in $ports} {
+        tag $net $spine_x($net) [expr {($spine_low($net) + $spine_high($net)) / 2.0}] metal2
+    }
+}
+
+# Write the layout
+select top cell
+puts "core: bounding box [lmap value [box values] {format %.2f [expr {$value * $unit}]}] um"
+set output [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "core.gds"}]
+gds write $output
+puts "core: wrote $output"
+quit -noprompt
