@@ -37,7 +37,7 @@ rdrive drive cap 1k
 
 .control
 set num_threads=1
-save v(cap) v(ramp) v(vr) v(vr0) v(vmid) v(vdd)
+save v(cap) v(ramp) v(vr) v(vr0) v(vmid) v(vdd) v(xcore.xthreshold.tail)
 tran 1n 26.5u
 
 * Levels of V_r below the lower and above the upper threshold
@@ -56,6 +56,10 @@ let hyst = upper - lower
 echo "upper_v = $&upper"
 echo "lower_v = $&lower"
 echo "hyst_v = $&hyst"
+
+* Lowest tail voltage, reached at the lower threshold
+meas tran tailmin min v(xcore.xthreshold.tail) from=4u to=16u
+echo "fold_tail_v = $&tailmin"
 
 * One-way delay from the static threshold to V_r crossing V_mid, where the steering pair turns
 meas tran up1 when v(cap)=upper rise=1 from=17u to=20.4u

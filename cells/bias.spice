@@ -52,24 +52,31 @@ xmtin bsn tbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.121
 * ---- I_T mirror: follower drain current into a PMOS diode of two half-units, outputs sum I_T and PTAT units ----
 xmpd1 pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I_T diode half-unit 1/2; l=4 for ratio accuracy, W/L=1/8 keeps pt above force at ss/1.62 V
 xmpd2 pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I_T diode half-unit 2/2
-xmti_0 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 1/14 (7 I_T)
-xmti_1 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 2/14 (7 I_T)
-xmti_2 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 3/14 (7 I_T)
-xmti_3 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 4/14 (7 I_T)
-xmti_4 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 5/14 (7 I_T)
-xmti_5 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 6/14 (7 I_T)
-xmti_6 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 7/14 (7 I_T)
-xmti_7 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 8/14 (7 I_T)
-xmti_8 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 9/14 (7 I_T)
-xmti_9 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 10/14 (7 I_T)
-xmti_10 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 11/14 (7 I_T)
-xmti_11 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 12/14 (7 I_T)
-xmti_12 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 13/14 (7 I_T)
-xmti_13 itail pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 14/14 (7 I_T)
-xmtp_0 itail pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ itail PTAT unit 1/4 (I_PTAT)
-xmtp_1 itail pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ itail PTAT unit 2/4 (I_PTAT)
-xmtp_2 itail pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ itail PTAT unit 3/4 (I_PTAT)
-xmtp_3 itail pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ itail PTAT unit 4/4 (I_PTAT)
+xmti_0 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 1/22 (11 I_T)
+xmti_1 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 2/22 (11 I_T)
+xmti_2 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 3/22 (11 I_T)
+xmti_3 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 4/22 (11 I_T)
+xmti_4 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 5/22 (11 I_T)
+xmti_5 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 6/22 (11 I_T)
+xmti_6 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 7/22 (11 I_T)
+xmti_7 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 8/22 (11 I_T)
+xmti_8 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 9/22 (11 I_T)
+xmti_9 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 10/22 (11 I_T)
+xmti_10 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 11/22 (11 I_T)
+xmti_11 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 12/22 (11 I_T)
+xmti_12 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 13/22 (11 I_T)
+xmti_13 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 14/22 (11 I_T)
+xmti_14 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 15/22 (11 I_T)
+xmti_15 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 16/22 (11 I_T)
+xmti_16 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 17/22 (11 I_T)
+xmti_17 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 18/22 (11 I_T)
+xmti_18 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 19/22 (11 I_T)
+xmti_19 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 20/22 (11 I_T)
+xmti_20 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 21/22 (11 I_T)
+xmti_21 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 22/22 (11 I_T)
+xmtc itail pcas itc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode of the itail outputs, keeps their V_SD off the supply
+xmpcd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode gate diode, narrow and long so the output units keep 0.3 V at 1.62 V
+xmpcs pcas nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ic into the cascode gate diode, a copy of xmn1
 xmli_0 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 1/7 (3.5 I_T)
 xmli_1 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 2/7 (3.5 I_T)
 xmli_2 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 3/7 (3.5 I_T)

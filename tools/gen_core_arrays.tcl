@@ -8,7 +8,7 @@ set tapBase 137
 set codes 64
 set eqUnits 12
 set ptatUnits 60
-set delayUnits 2
+set delayUnits 3
 set cellDir [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join [file dirname [info script]] .. cells]}]
 
 # One unit is about 2.4 kOhm; every resistor of the core is a string of such units so they match
