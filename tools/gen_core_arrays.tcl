@@ -12,9 +12,9 @@ set delayUnits 3
 set cellDir [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join [file dirname [info script]] .. cells]}]
 
 # One unit is about 2.4 kOhm; every resistor of the core is a string of such units so they match
-proc unit {name a b reason} {
+proc unit {name a b} {
     global unitW unitL
-    return "xr$name $a $b vss sky130_fd_pr__res_high_po w=$unitW l=$unitL   \$ $reason"
+    return "xr$name $a $b vss sky130_fd_pr__res_high_po w=$unitW l=$unitL"
 }
 
 proc write_file {path lines} {
@@ -22,6 +22,17 @@ proc write_file {path lines} {
     puts $channel [join $lines \n]
     close $channel
     puts stderr "wrote $path"
+}
+
+# Chain units from one net to another
+proc chain {name prefix count first last} {
+    set lines {}
+    for {set n 1} {$n <= $count} {incr n} {
+        set low [expr {$n == 1 ? $first : "$prefix[expr {$n - 1}]"}]
+        set high [expr {$n == $count ? $last : "$prefix$n"}]
+        lappend lines [unit $name$n $low $high]
+    }
+    return $lines
 }
 
 # Resistor array
@@ -41,38 +52,27 @@ proc string_node {n} {
     return s$n
 }
 
-lappend lines "" "* R_bias string from vss to force"
+lappend lines "" "* R_bias string from vss to force, $stringUnits units so adjacent taps differ by under 0.6% of R_bias"
 for {set n 1} {$n <= $stringUnits} {incr n} {
-    lappend lines [unit bias$n [string_node [expr {$n - 1}]] [string_node $n] "one of $stringUnits, so adjacent taps differ by under 0.6% of R_bias"]
+    lappend lines [unit bias$n [string_node [expr {$n - 1}]] [string_node $n]]
 }
 
-lappend lines "" "* R_eq from vr to vr0"
-for {set n 1} {$n <= $eqUnits} {incr n} {
-    set low [expr {$n == 1 ? "vr0" : "e[expr {$n - 1}]"}]
-    set high [expr {$n == $eqUnits ? "vr" : "e$n"}]
-    lappend lines [unit eq$n $low $high "$eqUnits units keep the threshold resistance and its capacitance small for a short delay"]
-}
+lappend lines "" "* R_eq from vr0 to vr, $eqUnits units keep the threshold resistance and its capacitance small"
+lappend lines {*}[chain eq e $eqUnits vr0 vr]
 
-lappend lines "" "* R_PTAT from rptat to vss"
-for {set n 1} {$n <= $ptatUnits} {incr n} {
-    set low [expr {$n == 1 ? "vss" : "p[expr {$n - 1}]"}]
-    set high [expr {$n == $ptatUnits ? "rptat" : "p$n"}]
-    lappend lines [unit ptat$n $low $high "$ptatUnits units set the PTAT share of the tail current"]
-}
-lappend lines "" "* R_s from the ramp node to the capacitor plate"
-for {set n 1} {$n <= $delayUnits} {incr n} {
-    set low [expr {$n == 1 ? "ramp" : "d[expr {$n - 1}]"}]
-    set high [expr {$n == $delayUnits ? "cap" : "d$n"}]
-    lappend lines [unit delay$n $low $high "$delayUnits units step the sensed ramp by 2*I_C*R_s at each turn, which cancels the switching delay"]
-}
+lappend lines "" "* R_PTAT from vss to rptat, $ptatUnits units set the beta multiplier's current"
+lappend lines {*}[chain ptat p $ptatUnits vss rptat]
+
+lappend lines "" "* R_s from the ramp node to the capacitor plate, $delayUnits units step the sensed ramp by 2*I_C*R_s at each turn against the switching delay"
+lappend lines {*}[chain delay d $delayUnits ramp cap]
 lappend lines ".ends resistor_array"
 write_file [file join $cellDir resistor_array.spice] $lines
 
 # Tap selector
-proc mos {name type d g s b w l reason} {
+proc mos {name type d g s b w l} {
     set area [format %.3f [expr {$w * 0.29}]]
     set perim [format %.2f [expr {2 * ($w + 0.29)}]]
-    return "x$name $d $g $s $b sky130_fd_pr__${type} w=$w l=$l nf=1 ad=$area as=$area pd=$perim ps=$perim   \$ $reason"
+    return "x$name $d $g $s $b sky130_fd_pr__${type} w=$w l=$l nf=1 ad=$area as=$area pd=$perim ps=$perim"
 }
 
 set bits 6
@@ -85,26 +85,26 @@ set lines [list "* Kelvin tap selector" \
     "" \
     ".subckt tap_selector vdd vss sense $trims $allTaps"]
 
-lappend lines "" "* Bit buffers, select and its inverse"
+lappend lines "" "* Bit buffers, select and its inverse; minimum NMOS since the bits are static, PMOS twice as wide for even edges"
 for {set bit 0} {$bit < $bits} {incr bit} {
-    lappend lines [mos invn$bit nfet_01v8 bn$bit trim$bit vss vss 0.42 0.15 "minimum size, the bits are static"]
-    lappend lines [mos invp$bit pfet_01v8 bn$bit trim$bit vdd vdd 0.84 0.15 "twice the NMOS width for even edges"]
-    lappend lines [mos bufn$bit nfet_01v8 b$bit bn$bit vss vss 0.42 0.15 "minimum size, the bits are static"]
-    lappend lines [mos bufp$bit pfet_01v8 b$bit bn$bit vdd vdd 0.84 0.15 "twice the NMOS width for even edges"]
+    lappend lines [mos invn$bit nfet_01v8 bn$bit trim$bit vss vss 0.42 0.15]
+    lappend lines [mos invp$bit pfet_01v8 bn$bit trim$bit vdd vdd 0.84 0.15]
+    lappend lines [mos bufn$bit nfet_01v8 b$bit bn$bit vss vss 0.42 0.15]
+    lappend lines [mos bufp$bit pfet_01v8 b$bit bn$bit vdd vdd 0.84 0.15]
 }
 
 # Halve the tap list at each level, bit 0 first
 set inputs $allTaps
 for {set bit 0} {$bit < $bits} {incr bit} {
-    lappend lines "" "* Pass gates of bit $bit"
+    lappend lines "" "* Pass gates of bit $bit, minimum size since they carry no DC current (Kelvin sense)"
     set outputs {}
     set pairs [expr {[llength $inputs] / 2}]
     for {set j 0} {$j < $pairs} {incr j} {
         set out [expr {$pairs == 1 ? "sense" : "m${bit}_$j"}]
         set low [lindex $inputs [expr {2 * $j}]]
         set high [lindex $inputs [expr {2 * $j + 1}]]
-        lappend lines [mos pass${bit}_${j}l nfet_01v8 $low bn$bit $out vss 0.42 0.15 "minimum size, it carries no DC current (Kelvin sense)"]
-        lappend lines [mos pass${bit}_${j}h nfet_01v8 $high b$bit $out vss 0.42 0.15 "minimum size, it carries no DC current (Kelvin sense)"]
+        lappend lines [mos pass${bit}_${j}l nfet_01v8 $low bn$bit $out vss 0.42 0.15]
+        lappend lines [mos pass${bit}_${j}h nfet_01v8 $high b$bit $out vss 0.42 0.15]
         lappend outputs $out
     }
     set inputs $outputs
