@@ -10,33 +10,38 @@ set transistors {
     xmtail2  nfet_01v8      1    2    1  tail   itail  vss
     xmtail3  nfet_01v8      1    2    1  tail   itail  vss
     xmtail4  nfet_01v8      1    2    1  tail   itail  vss
-    xmbla    nfet_01v8      0.5  4    1  pa     itail  vss
-    xmblb    nfet_01v8      0.5  4    1  pb     itail  vss
+    xmcs     nfet_01v8      1    2    1  vc     itail  vss
     xm1      nfet_01v8_lvt  4    0.5  2  pa     ramp   tail
     xm2      nfet_01v8_lvt  4    0.5  2  pb     vr     tail
     xm5      nfet_01v8_lvt  2    0.5  2  ramp   vmid   steer
     xm6      nfet_01v8_lvt  2    0.5  2  chg    vr     steer
     xmpre    nfet_01v8      0.42 0.15 1  cap    flag   vr0
     xm13     pfet_01v8_lvt  2    0.5  1  pa     pa     vdd
-    xm3      pfet_01v8_lvt  2    0.5  1  pb     pb     vdd
-    xm4a     pfet_01v8_lvt  2    0.5  1  xa     pa     vdd
-    xm4b     pfet_01v8_lvt  2    0.5  1  xb     pb     vdd
-    xm7      pfet_01v8_lvt  8    1    2  chg    chg    vdd
-    xm8      pfet_01v8_lvt  8    1    2  ramp   chg    vdd
-    xms1     pfet_01v8_lvt  8    0.5  2  vr     xa     iswing
-    xms2     pfet_01v8_lvt  8    0.5  2  vr0    xb     iswing
+    xm3      pfet_01v8_lvt  2    0.5  1  d3     pb     vdd
+    xm4a     pfet_01v8_lvt  2    0.5  1  d4     pb     vdd
+    xm4b     pfet_01v8_lvt  2    0.5  1  d4     pb     vdd
+    xm4c     pfet_01v8_lvt  2    0.5  1  d4     pb     vdd
+    xm4d     pfet_01v8_lvt  2    0.5  1  d4     pb     vdd
+    xm3c     pfet_01v8_lvt  4    0.5  1  pb     vc     d3
+    xm4ca    pfet_01v8_lvt  4    0.5  1  vr     vc     d4
+    xm4cb    pfet_01v8_lvt  4    0.5  1  vr     vc     d4
+    xm4cc    pfet_01v8_lvt  4    0.5  1  vr     vc     d4
+    xm4cd    pfet_01v8_lvt  4    0.5  1  vr     vc     d4
+    xmcb     pfet_01v8_lvt  0.42 1.5  1  vc     vc     vdd
+    xm7      pfet_01v8_lvt  8    2    2  chg    chg    vdd
+    xm8      pfet_01v8_lvt  8    2    2  ramp   chg    vdd
 }
 
 # Transistor rows from bottom to top: body net and order of units, "-" is a dummy
 set rows {
-    tail    vss     {- xmtd1 xmtail1 xmtail2 xmtd2 xmtd3 xmtail3 xmtail4 xmtd4 -}
-    bleed   vss     {- xmbla xmblb -}
-    pair    vss     {- xm1 xm2 xm2 xm1 -}
-    steer   vss     {- xm5 xm6 xm6 xm5 -}
-    pre     vss     {xmpre}
-    load    vdd     {- xm4a xm13 xm3 xm4b -}
-    mirror  vdd     {- xm7 xm8 xm8 xm7 -}
-    swing   iswing  {- xms1 xms2 xms2 xms1 -}
+    tail     vss  {- xmtd1 xmtail1 xmtail2 xmtd2 xmcs xmtd3 xmtail3 xmtail4 xmtd4 -}
+    pair     vss  {- xm1 xm2 xm2 xm1 -}
+    steer    vss  {- xm5 xm6 xm6 xm5 -}
+    pre      vss  {xmpre}
+    load     vdd  {- xm13 xm4a xm4b xm3 xm4c xm4d -}
+    cascode  vdd  {- xm4ca xm4cb xm3c xm4cc xm4cd -}
+    bias     vdd  {xmcb}
+    mirror   vdd  {- xm7 xm8 xm8 xm7 -}
 }
 
 # Resistor strings of resistor_array.spice, outermost first: units, first and last net
@@ -44,19 +49,12 @@ set unit_resistor {w 1.41 l 9.2}
 set strings {
     bias   200  vss   force
     ptat    60  vss   rptat
-    eq      13  vr0   vr
+    eq      12  vr0   vr
     delay    2  ramp  cap
 }
 set tap_first 137
 set tap_count 63
 set array_columns 55
-
-# Narrow resistors of the threshold cell, each drawn as equal segments in series
-set narrow_resistor {w 0.35 l 75 segments 5}
-set narrow_strings {
-    xrxa  xa   vr0
-    xrxb  vr0  xb
-}
 
 # Timing capacitor plates
 set capacitor {w 15.81 l 15.81 plates 4 columns 2}
@@ -71,12 +69,12 @@ set strap_width 0.6
 set channel_margin 0.7
 set block_gap 4.0
 set ring_clearance 1.5
-set quiet {vss vdd iswing}
+set quiet {vss vdd}
 # The kit's resistor generator spaces array units by these amounts
 set resistor_space_x 0.48
 set resistor_space_y 0.52
 
-set ports {vdd vss ramp cap vr vr0 vmid force rptat itail iswing flag steer pa pb}
+set ports {vdd vss ramp cap vr vr0 vmid force rptat itail flag steer pa pb}
 for {set k 0} {$k < $tap_count} {incr k} { lappend ports tap$k }
 
 puts "core: drawing from [info script]"
@@ -247,9 +245,6 @@ foreach {row body order} $rows {
 dict with unit_resistor {
     set unit_cell [resistor_cell $w $l]
 }
-dict with narrow_resistor {
-    set narrow_cell [resistor_cell $w [expr {double($l) / $segments}]]
-}
 dict with capacitor {
     set plate_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1]
     load $plate_cell
@@ -389,7 +384,7 @@ set y [expr {max($mos_top, $north_y + $strap_width) + $block_gap}]
 
 # Draw a serpentine resistor block: chain of segments {string first count entry exit},
 # units in rows of an odd number of columns, dummies around them and a substrate ring
-proc resistor_block {cell columns segments y0 frame_rows node_name} {
+proc resistor_block {cell columns segments y0} {
     global track_pitch resistor_space_x resistor_space_y ring_clearance
     set pitch_x [expr {[dict get $cell width] + $resistor_space_x}]
     set pitch_y [expr {[dict get $cell height] + $resistor_space_y}]
@@ -402,9 +397,9 @@ proc resistor_block {cell columns segments y0 frame_rows node_name} {
     foreach segment $segments { incr total [lindex $segment 2] }
     set row_count [expr {($total + $columns - 1) / $columns}]
     if {$row_count > 1 && $columns % 2 == 0} { error "a serpentine of several rows needs an odd column count" }
-    set frame [expr {$frame_rows ? 1 : 0}]
-    set first_row [expr {-$frame}]
-    set last_row [expr {$row_count - 1 + $frame}]
+    set filled [expr {$total - ($row_count - 1) * $columns}]
+    set first_row -1
+    set last_row $row_count
 
     # Unit centres, with the frame columns at -1 and columns
     set x0 [expr {$ring_clearance + 0.5 + $pitch_x / 2.0}]
@@ -412,7 +407,7 @@ proc resistor_block {cell columns segments y0 frame_rows node_name} {
     set x_of [list apply {{x0 pitch column} {expr {$x0 + ($column + 1) * $pitch}}} $x0 $pitch_x]
     set centre_y {}
     for {set row $first_row} {$row <= $last_row} {incr row} {
-        dict set centre_y $row [expr {$y0 + ($row + $frame + 0.5) * $pitch_y}]
+        dict set centre_y $row [expr {$y0 + ($row + 1.5) * $pitch_y}]
     }
 
     # Dummies around the units, all tied to vss
@@ -432,12 +427,27 @@ proc resistor_block {cell columns segments y0 frame_rows node_name} {
     foreach column [list -1 $columns] {
         vwire metal1 [{*}$x_of $column] $bottom $top $jumper
     }
-    if {$frame_rows} {
-        foreach row [list -1 $row_count] {
-            foreach end {-1 1} {
-                hwire metal1 [expr {[dict get $centre_y $row] + $end * $pad}] \
-                    [{*}$x_of -1] [{*}$x_of $columns] $jumper
-            }
+    foreach row [list -1 $row_count] {
+        foreach end {-1 1} {
+            hwire metal1 [expr {[dict get $centre_y $row] + $end * $pad}] \
+                [{*}$x_of -1] [{*}$x_of $columns] $jumper
+        }
+    }
+
+    # Fill the end of the last row with dummies, joined to the frame column beside them
+    if {$filled < $columns} {
+        set row [expr {$row_count - 1}]
+        set cy [dict get $centre_y $row]
+        set fill_columns {}
+        for {set step $filled} {$step < $columns} {incr step} {
+            set column [expr {$row % 2 == 0 ? $step : $columns - 1 - $step}]
+            place $name [{*}$x_of $column] $cy
+            lappend fill_columns $column
+        }
+        set frame_column [expr {$row % 2 == 0 ? $columns : -1}]
+        foreach end {-1 1} {
+            hwire metal1 [expr {$cy + $end * $pad}] [{*}$x_of [lindex $fill_columns 0]] \
+                [{*}$x_of $frame_column] $jumper
         }
     }
 
@@ -489,7 +499,7 @@ proc resistor_block {cell columns segments y0 frame_rows node_name} {
                 # Join to the next unit of the chain
                 set next [expr {$index + 1}]
                 set next_row [expr {$next / $columns}]
-                set node [{*}$node_name $string [expr {$first + $k}]]
+                set node [array_node $string [expr {$first + $k}]]
                 if {$next_row == $row} {
                     set next_step [expr {$next % $columns}]
                     set next_column [expr {$row % 2 == 0 ? $next_step : $columns - 1 - $next_step}]
@@ -541,7 +551,6 @@ proc array_node {string k} {
     }
     return ""
 }
-proc narrow_node {string k} { return "" }
 
 # Main array: outer strings split in halves around the innermost one
 puts "core: placing resistor arrays"
@@ -557,15 +566,7 @@ foreach {string units first last} [lrange $strings 0 end-4] {
 lassign [lrange $strings end-3 end] string units first last
 set segments [concat $inward [list [list $string 1 $units $first $last]] $outward]
 
-set narrow_segments {}
-foreach {string first last} $narrow_strings {
-    lappend narrow_segments [list $string 1 [dict get $narrow_resistor segments] $first $last]
-}
-set narrow_columns [expr {[llength $narrow_segments] * [dict get $narrow_resistor segments]}]
-
-set y [resistor_block $narrow_cell $narrow_columns $narrow_segments $y 0 narrow_node]
-set y [expr {$y + $block_gap}]
-set y [resistor_block $unit_cell $array_columns $segments $y 1 array_node]
+set y [resistor_block $unit_cell $array_columns $segments $y]
 
 # Spines, one vertical wire a net left of the blocks, the longest nearest the blocks
 # with the quiet nets between them. A net on a single track needs none: its track
