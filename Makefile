@@ -42,7 +42,7 @@ run:
 unit:
 	$(TCLSH) tests/all.tcl
 
-signoff: cells
+signoff: cells layout
 	signoff run $(CONFIG)
 
 pending:
