@@ -36,12 +36,12 @@ set transistors {
 set rows {
     tail     vss  {- xmtd1 xmtail1 xmtail2 xmtd2 xmcs xmtd3 xmtail3 xmtail4 xmtd4 -}
     pair     vss  {- xm1 xm2 xm2 xm1 -}
-    steer    vss  {- xm5 xm6 xm6 xm5 -}
-    pre      vss  {xmpre}
     load     vdd  {- xm13 xm4a xm4b xm3 xm4c xm4d -}
     cascode  vdd  {- xm4ca xm4cb xm3c xm4cc xm4cd -}
     bias     vdd  {xmcb}
+    steer    vss  {- xm5 xm6 xm6 xm5 -}
     mirror   vdd  {- xm7 xm8 xm8 xm7 -}
+    pre      vss  {xmpre}
 }
 
 # Resistor strings of resistor_array.spice, outermost first: units, first and last net
@@ -210,6 +210,22 @@ proc channel_order {terminals} {
     return [concat [lrange $signals 0 $half-1] $supplies [lrange $signals $half end]]
 }
 
+# Lay the tracks of a channel from y up and return the track of each net
+proc channel {order} {
+    global y track_pitch
+    set tracks_of {}
+    foreach net $order {
+        dict set tracks_of $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    return $tracks_of
+}
+
+# Return the rightmost x of some terminals {net x ...}
+proc reach {terminals} {
+    return [tcl::mathfunc::max 0.0 {*}[lmap terminal $terminals { lindex $terminal 1 }]]
+}
+
 # Take terminals {net x y} on second metal to their tracks and record the tracks
 proc stubs {terminals track_y} {
     global stub_width
@@ -265,11 +281,7 @@ set gates {}
 set row_centres {}
 foreach {row body order} [concat $rows {{} {} {}}] {
     set y [expr {$y + $channel_margin}]
-    set gate_tracks {}
-    foreach net [channel_order $gates] {
-        dict set gate_tracks $net $y
-        set y [expr {$y + $track_pitch}]
-    }
+    set gate_tracks [channel [channel_order $gates]]
     if {$row eq ""} {
         stubs $gates $gate_tracks
         break
@@ -298,11 +310,15 @@ foreach {row body order} [concat $rows {{} {} {}}] {
     lappend terminals [list $body 0.0 ring]
     set mos_right [expr {max($mos_right, $x + $rx1 + ($ax2 - $rx2))}]
 
-    set strip_tracks {}
-    foreach net [channel_order $terminals] {
-        dict set strip_tracks $net $y
+    # Lay a track of the body between a signal gate below and a signal drain or source
+    set strip_order [channel_order $terminals]
+    set last_gate [lindex [channel_order $gates] end]
+    if {$last_gate ne "" && $last_gate ni $quiet && [lindex $strip_order 0] ni $quiet} {
+        track $body $y [reach [concat $gates $terminals]]
         set y [expr {$y + $track_pitch}]
     }
+
+    set strip_tracks [channel $strip_order]
     set y [expr {$y - $track_pitch + $channel_margin}]
     stubs $gates $gate_tracks
 
@@ -385,7 +401,7 @@ set y [expr {max($mos_top, $north_y + $strap_width) + $block_gap}]
 # Draw a serpentine resistor block: chain of segments {string first count entry exit},
 # units in rows of an odd number of columns, dummies around them and a substrate ring
 proc resistor_block {cell columns segments y0} {
-    global track_pitch resistor_space_x resistor_space_y ring_clearance
+    global track_pitch track_width stub_width resistor_space_x resistor_space_y ring_clearance ports
     set pitch_x [expr {[dict get $cell width] + $resistor_space_x}]
     set pitch_y [expr {[dict get $cell height] + $resistor_space_y}]
     set pad [dict get $cell pad]
@@ -518,27 +534,59 @@ proc resistor_block {cell columns segments y0} {
     }
     lappend terminals [list vss [{*}$x_of -1] [expr {[dict get $centre_y 0] - $pad}] -1 0]
 
-    # Take every end of a string to its own track across the row, top ends from the
-    # top down and bottom ends from the bottom up
+    # Where both halves of a string end at one side of one row, join them there on a
+    # short track, so that their middle node runs along no other net to the spines
+    set sides {}
     foreach terminal $terminals {
-        set key "[lindex $terminal 4],[lindex $terminal 3]"
-        if {![info exists ends($key)]} { set ends($key) 0 }
-        incr ends($key)
+        lassign $terminal net x y end row
+        dict lappend sides $net "$row,$end"
+    }
+    set local {}
+    dict for {net keys} $sides {
+        if {$net ni $ports && [llength $keys] == 2 && [lindex $keys 0] eq [lindex $keys 1]} {
+            lappend local $net
+        }
+    }
+
+    # Give each end a track across the row, the short ones nearest the pads, top ends
+    # from the top down and bottom ends from the bottom up
+    set joined {}
+    set others {}
+    foreach terminal $terminals {
+        if {[lindex $terminal 0] in $local} { lappend joined $terminal } else { lappend others $terminal }
+    }
+    set slots {}
+    foreach terminal [concat $joined $others] {
+        lassign $terminal net x y end row
+        if {$net in $local && [info exists slot($net)]} { continue }
+        set key "$row,$end"
+        if {![info exists used($key)]} { set used($key) 0 }
+        set slot($net) [expr {[dict get $centre_y $row] + $end * ($body - $used($key) * $track_pitch)}]
+        lappend slots [list $terminal $slot($net)]
+        incr used($key)
     }
     for {set row 0} {$row < $row_count} {incr row} {
-        foreach end {-1 1} { if {![info exists ends($row,$end)]} { set ends($row,$end) 0 } }
-        if {($ends($row,-1) + $ends($row,1) - 1) * $track_pitch > 2 * $body} {
+        foreach end {-1 1} { if {![info exists used($row,$end)]} { set used($row,$end) 0 } }
+        if {($used($row,-1) + $used($row,1) - 1) * $track_pitch > 2 * $body} {
             error "too many string ends in resistor row $row"
         }
     }
-    foreach terminal $terminals {
+
+    # Take the ends to their tracks
+    foreach terminal [concat $joined $others] {
         lassign $terminal net x y end row
-        set key "$row,$end"
-        if {![info exists used($key)]} { set used($key) 0 }
-        set ty [expr {[dict get $centre_y $row] + $end * ($body - $used($key) * $track_pitch)}]
-        incr used($key)
         via1 $x $y
-        stubs [list [list $net $x $y]] [dict create $net $ty]
+        if {$net in $local} {
+            vwire metal2 $x $y $slot($net) $stub_width
+            via2 $x $slot($net)
+            lappend short($net) $x
+        } else {
+            set ty [lindex [lsearch -inline -index 0 -exact $slots $terminal] 1]
+            stubs [list [list $net $x $y]] [dict create $net $ty]
+        }
+    }
+    foreach net $local {
+        hwire metal3 $slot($net) {*}$short($net) $track_width
     }
     return [expr {$ring_y2 + 0.3}]
 }
@@ -568,9 +616,9 @@ set segments [concat $inward [list [list $string 1 $units $first $last]] $outwar
 
 set y [resistor_block $unit_cell $array_columns $segments $y]
 
-# Spines, one vertical wire a net left of the blocks, the longest nearest the blocks
-# with the quiet nets between them. A net on a single track needs none: its track
-# ends at the edge of the blocks, labelled there if it is a port.
+# Spines, one vertical wire a net left of the blocks, the longest nearest the blocks.
+# A net on a single track needs none: its track ends at the edge of the blocks,
+# labelled there if it is a port.
 puts "core: wiring spines"
 foreach entry [concat $tracks [list [list cap $cap_y {}] [list vss $vss_y {}]]] {
     lassign $entry net ty
@@ -588,20 +636,47 @@ foreach net [lsort [array names levels]] {
 }
 set signals [lmap entry [lsort -real -decreasing -index 1 $signals] { lindex $entry 0 }]
 set supplies [lmap entry [lsort -real -decreasing -index 1 $supplies] { lindex $entry 0 }]
-set spine_nets {}
+
+# Put a quiet spine between every two signal spines, or else a shield tied to vss at
+# its foot. Coupling between signal spines (pa and pb above all) slows the threshold
+# circuit far more than the same capacitance to a supply.
+set columns {}
 foreach net $signals {
-    lappend spine_nets $net
-    if {[llength $supplies] > 0} {
-        lappend spine_nets [lindex $supplies 0]
-        set supplies [lrange $supplies 1 end]
+    if {[llength $columns] > 0} {
+        if {[llength $supplies] > 0} {
+            lappend columns [lindex $supplies 0]
+            set supplies [lrange $supplies 1 end]
+        } else {
+            lappend columns {}
+        }
     }
+    lappend columns $net
 }
-set spine_nets [concat $spine_nets $supplies]
+set columns [concat $columns $supplies]
+set spine_nets [lsearch -all -inline -not -exact $columns {}]
 set x [expr {-$block_gap}]
-foreach net $spine_nets {
-    set spine_x($net) $x
+set shields {}
+foreach net $columns index [lsearch -all $columns *] {
+    if {$net eq ""} {
+        set neighbours [list [lindex $columns $index-1] [lindex $columns $index+1]]
+        lappend shields [list $x [tcl::mathfunc::min {*}[lmap other $neighbours { set spine_high($other) }]]]
+    } else {
+        set spine_x($net) $x
+    }
     set x [expr {$x - $spine_pitch}]
 }
+set foot_y [expr {[tcl::mathfunc::min {*}[lmap entry $tracks { lindex $entry 1 }]] - $track_pitch}]
+if {[llength $shields] > 0} {
+    set spine_low(vss) $foot_y
+    hwire metal3 $foot_y $spine_x(vss) [lindex $shields end 0] $track_width
+    via2 $spine_x(vss) $foot_y
+    foreach shield $shields {
+        lassign $shield sx top
+        vwire metal2 $sx $foot_y $top $spine_width
+        via2 $sx $foot_y
+    }
+}
+
 set edge -1.0
 foreach entry $tracks {
     lassign $entry net ty tx
