@@ -11,8 +11,8 @@ res_high_po unit counts times the 0.2 V reference. A 6-bit trim bus selects the 
 
 This is a first cut. Every block is transistors and simulated at the three corners, but the
 converter misses several rows of the specification (see the results below and
-`signoff/pending`). The core is drawn and matches its schematic, but the converter is still
-simulated from the schematic.
+`signoff/pending`). The core is drawn and matches its schematic, and the converter's benches
+simulate its extracted netlist. The results below are still from the schematic.
 
 ## Block diagram
 
@@ -26,7 +26,7 @@ simulated from the schematic.
            | sense/force | m*I_T+I_PTAT| level bias
         +--+-------------+-------------+----------------------------------+
         | core                                                            |
-        |  resistor_array (R_bias 200 units, R_eq 13, R_PTAT 60)          |
+        |  resistor_array (R_bias 200 units, R_eq 12, R_PTAT 60)          |
         |  tap_selector (64-to-1 Kelvin tree)                             |
         |  level (V_r0 replica and common-gate follower, V_mid)            |
         |  threshold (M1/M2, mirror gain 4 into R_eq) --- pa, pb ---------+--> output_buffer --> out
@@ -113,6 +113,7 @@ generators and wires them with explicit paths and vias. Draw and check it with:
 ```
 make layout                                        # writes build/layout/core.gds
 signoff run signoff/core.toml --only drc,lvs       # DRC in KLayout and Magic, LVS against cells/core.spice
+signoff run signoff/core.toml                      # adds the core_delay row and the planted layout fault
 signoff extract signoff/core.toml core             # quick match, writes build/extracted/core.spice
 make picture                                       # redraws doc/core_layout.png
 ```
@@ -125,30 +126,47 @@ together.
 
 | Block | Placement |
 |---|---|
-| Tail mirror, xmtd1..4 and xmtail1..4 | one row, ABBA ABBA, a dummy at each end |
-| Bleed, xmbla and xmblb | one row, interleaved, dummies at the ends |
+| Tail mirror xmtd1..4 and xmtail1..4, cascode-gate sink xmcs | one row, ABBA xmcs ABBA, a dummy at each end |
 | M1/M2, M5/M6, M7/M8 | one row each, two units a device in ABBA, dummies at the ends |
-| xm13/xm3 and their copies xm4a/xm4b | one row, copies outside the diodes, dummies at the ends |
-| xms1/xms2 | one row, ABBA, in its own n-well on iswing |
-| xmpre | alone |
-| Resistor array | 275 units in 5 rows of 55 inside a frame of dummies and a substrate ring; R_bias, R_PTAT and R_eq are split in halves around R_s, so all four share the array's centroid |
-| xrxa, xrxb | five 15 um segments each in one row, vr0 in the middle, a dummy at each end |
+| xm13, xm3 and xm4a..xm4d | one row, xm3 between two M4 units on each side, xm13 at the left end, dummies at the ends |
+| Cascodes xm3c and xm4ca..xm4cd | one row, xm3c between two cascodes on each side, dummies at the ends |
+| xmcb, xmpre | alone, each in its own row |
+| Resistor array | 274 units in 5 rows of 55 inside a frame of dummies and a substrate ring, with one more dummy in the last place. R_bias, R_PTAT and R_eq are split in halves around R_s, so all four share the array's centroid |
 | Timing capacitor | four plates in a 2 x 2 block, right of the transistor rows |
 
+The rows of the threshold circuit are stacked from the tail up (tail mirror, M1/M2, loads,
+cascodes, cascode-gate diode), so that pa, pb and the cascode nets stay short. The steering
+pair, the charge mirror and xmpre are placed above them, below the resistor array.
+
 Each transistor row has a channel of third-metal tracks below it for drains, sources and
-body and one above it for gates. The tracks run left to second-metal spines, one a net,
-with vss, vdd and iswing placed between the long signal spines to keep coupling low. The
-ends of the resistor strings have tracks of their own inside their row. The ports are
-labelled on the spines, or at the left edge of the blocks for a net of one track. The taps
-tap0 to tap62 are labelled on the first-metal jumpers inside the array, where the tap
-selector must reach them from above.
+body and one above it for gates. A body track is laid between a gate track of the row
+below and a drain or source track where both carry signals. The tracks run left to
+second-metal spines, one a net. Between every two signal spines there is a vss or vdd
+spine, or else a shield tied to vss at its foot. Coupling between the threshold nets (pa
+and pb above all) lengthens the switching delay far more than the same capacitance to a
+supply, so the shields are worth their width. The ends of the resistor strings have
+tracks of their own inside their row, except the middle nodes of R_eq and R_PTAT, whose
+two halves are joined on a short track beside the pads. The ports are labelled on the
+spines, or at the left edge of the blocks for a net of one track. The taps tap0 to tap62
+are labelled on the first-metal jumpers inside the array, where the tap selector must
+reach them from above.
 
 ![Core layout](doc/core_layout.png)
 
-Note that Magic extracts about 23 fF of fringe capacitance between the plates of each MIM
-plate, so the cap node carries about 130 fF of parasitics besides the 2 pF. The wiring
-of vr and ramp extracts at about 40 fF each, against the 15 and 20 fF that the schematic
-assumed.
+The core has one row of its own in `signoff/core.toml`, the one-way delay of the threshold
+bench at a ramp of 5 uA/C. The bench simulates the extracted core with the schematics of
+bias, level, tap_selector and output_buffer. Because those blocks are not drawn yet,
+signoff labels the figures as schematic ones and fails the row, so it stands in
+`signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| core_delay | ≤ 15 ns | 13.29 | 12.02 | 15.98 | missed at ff_hot, open |
+
+The schematic core gives 7.49 ns at tt, so the wiring adds about 6 ns. Note that
+Magic extracts about 23 fF of fringe capacitance between the plates of each MIM plate, so
+the cap node carries about 140 fF of parasitics besides the 2 pF. The wiring of vr, pb
+and pa extracts at about 45, 26 and 22 fF.
 
 ### Trimming
 
