@@ -534,8 +534,8 @@ proc resistor_block {cell columns segments y0} {
     }
     lappend terminals [list vss [{*}$x_of -1] [expr {[dict get $centre_y 0] - $pad}] -1 0]
 
-    # Where both halves of a string end at one side of one row, join them there on a
-    # short track, so that their middle node runs along no other net to the spines
+    # Join the two halves of a string on a short track where both end at one side of
+    # one row, so that their middle node runs along no other net to the spines
     set sides {}
     foreach terminal $terminals {
         lassign $terminal net x y end row
