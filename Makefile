@@ -4,6 +4,7 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/kavrelaxcco.toml
+CONFIGS := $(CONFIG) signoff/core.toml
 GENERATED := cells/resistor_array.spice cells/tap_selector.spice
 
 .PHONY: all cells layout picture run test unit signoff pending clean
@@ -57,13 +58,16 @@ test: cells layout
 	if [[ "$$line" =~ ^([0-9]+)\ passed,\ ([0-9]+)\ failed$$ ]]; then \
 	    passed=$${BASH_REMATCH[1]}; failed=$${BASH_REMATCH[2]}; \
 	else echo "test: unit summary missing"; failed=$$((failed + 1)); fi; \
-	echo "test: signoff run $(CONFIG)"; \
-	if signoff run $(CONFIG) 2>&1 | tee build/signoff.log; then \
-	    case "$$(tail -n 1 build/signoff.log)" in \
-	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) passed=$$((passed + 1));; \
-	        *) failed=$$((failed + 1));; \
-	    esac; \
-	else failed=$$((failed + 1)); fi; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "test: signoff run $$config"; \
+	    if signoff run $$config 2>&1 | tee build/signoff_$$name.log; then \
+	        case "$$(tail -n 1 build/signoff_$$name.log)" in \
+	            "SIGNOFF PASS"*|"SIGNOFF OPEN"*) passed=$$((passed + 1));; \
+	            *) failed=$$((failed + 1));; \
+	        esac; \
+	    else failed=$$((failed + 1)); fi; \
+	done; \
 	$(MAKE) --no-print-directory pending; \
 	echo "$$passed passed, $$failed failed"; \
 	[ $$failed -eq 0 ]

@@ -27,8 +27,8 @@ cload out 0 0.2p
 .control
 save v(out) v(vdd)
 
-* Measure eight periods at 2 uA, after the start-up allowance
-tran 5n 14u
+* Measure eight periods at 2 uA after the start-up allowance, in a run long enough for a part 30% slow
+tran 5n 16.5u
 let half = 0.5 * vecmax(v(vdd))
 meas tran rise2a when v(out)=half rise=1 td=6u
 meas tran rise2b when v(out)=half rise=9 td=6u
@@ -38,7 +38,7 @@ set freq2 = "$&freq2"
 
 * Measure eight periods at 8 uA
 alter isens dc=8u
-tran 2n 8.5u
+tran 2n 9u
 let half = 0.5 * vecmax(v(vdd))
 meas tran rise8a when v(out)=half rise=1 td=6u
 meas tran rise8b when v(out)=half rise=9 td=6u

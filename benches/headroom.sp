@@ -87,5 +87,12 @@ op
 let swingHigh = v(vr) - v(vr0)
 let shift = 100 * (swingHigh / $swingLowCarry - 1)
 echo "swing_supply_pct = $&shift"
+
+* V_r above V_r0 at code 32 and the corner supply, for the mismatch samples
+alter vsup dc = $cornerSupply
+alter vtop dc = $cornerSupply
+op
+let swing = v(vr) - v(vr0)
+echo "swing_v = $&swing"
 .endc
 .end

@@ -27,8 +27,8 @@ cload out 0 0.2p
 .control
 save v(out) v(vdd) i(vsup)
 
-* Run 1 uA with its duty cycle
-tran 5n 21u
+* Run 1 uA with its duty cycle, each run long enough for nine periods of a part 30% slow after the start-up allowance
+tran 5n 27u
 let half = 0.5 * vecmax(v(vdd))
 meas tran start1 when v(out)=half rise=1 td=6u
 meas tran stop1 when v(out)=half rise=9 td=6u
@@ -41,7 +41,7 @@ echo "duty_pct = $&duty"
 
 * Run the middle currents
 alter isens dc=3.25u
-tran 5n 11u
+tran 5n 12.5u
 let half = 0.5 * vecmax(v(vdd))
 meas tran start3 when v(out)=half rise=1 td=6u
 meas tran stop3 when v(out)=half rise=9 td=6u
@@ -49,7 +49,7 @@ let freq = 8 / (stop3 - start3)
 echo "freq_3u25 = $&freq"
 
 alter isens dc=5.5u
-tran 2n 9u
+tran 2n 10u
 let half = 0.5 * vecmax(v(vdd))
 meas tran start5 when v(out)=half rise=1 td=6u
 meas tran stop5 when v(out)=half rise=9 td=6u
@@ -57,7 +57,7 @@ let freq = 8 / (stop5 - start5)
 echo "freq_5u5 = $&freq"
 
 alter isens dc=7.75u
-tran 2n 8.5u
+tran 2n 9u
 let half = 0.5 * vecmax(v(vdd))
 meas tran start7 when v(out)=half rise=1 td=6u
 meas tran stop7 when v(out)=half rise=9 td=6u
@@ -66,7 +66,7 @@ echo "freq_7u75 = $&freq"
 
 * Run 10 uA with its duty cycle and supply current
 alter isens dc=10u
-tran 2n 8u
+tran 2n 8.5u
 let half = 0.5 * vecmax(v(vdd))
 meas tran start10 when v(out)=half rise=1 td=6u
 meas tran fall10 when v(out)=half fall=1 td=$&start10

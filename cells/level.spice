@@ -3,10 +3,9 @@
 .subckt level vdd vss vr0 vmid rep tgate fbo fbi
 
 * Replica of M1 over the tail saturation voltage
-xmrep1 rep rep sat vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ three units share ilevel plus the xmcr current, M1 density at 1.35 uA each
-xmrep2 rep rep sat vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrep3 rep rep sat vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsat sat vss vss sky130_fd_pr__res_high_po w=1.41 l=25    $ 7.9 kOhm, 0.03 V at 4.05 uA over the tail's V_dsat; more would take it from M4 at code 0 and 1.62 V
+xmrep1 rep rep vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ three units share ilevel plus the xmcr current, M1 density at 1.35 uA each
+xmrep2 rep rep vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrep3 rep rep vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Common-gate bias, one xmc V_GS over the replica
 xmcr cgbias cgbias rep vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ unit of xmc at the same current

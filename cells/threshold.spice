@@ -12,6 +12,9 @@ xmtail2 tail itail vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 
 xmtail3 tail itail vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtail4 tail itail vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Bleed, keeps M3 and M4 on through the lower fold
+xmbleed pb itail vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ about 9% of the tail current
+
 * Threshold pair, weak inversion at 5.5 uA
 xm1 pa ramp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ low V_T keeps M2's drain in saturation at 1.62 V
 xm2 pb vr tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ matched to M1, about 10 fF on vr

@@ -6,7 +6,10 @@ specification and the plan, worked concrete cases by hand from the plan's values
 the PDK model files, and reported faults they could show with a failing case. Nothing
 was simulated in that review. The plan was then revised, and the circuits follow the
 revised plan. A second reading of the revised plan raised four more cases (S1 to S4),
-which were then checked by the shortest simulation that shows each.
+which were then checked by the shortest simulation that shows each. The plan's second
+cut of the threshold circuit had its own review (C1 to C5), and a later change to it,
+a swing current steered by a switch pair, had another (D1 to D6); that change was
+withdrawn.
 
 The last column names the run that covers each finding and whether that run has been
 made. A run named "sweep at tt" is ``signoff sim signoff/kavrelaxcco.toml sweep

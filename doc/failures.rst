@@ -1,87 +1,183 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first circuit was designed at tt, with its cause
-and the fix that went in. Figures are from ``signoff sim`` at tt on the schematic unless
-another run is named.
+Each entry is a failure met while the converter was designed, with its cause and the fix
+that went in, or the attempts made where the row is still missed. A figure names the run
+that made it. "sim at tt" is ``signoff sim signoff/kavrelaxcco.toml BENCH --corner tt``;
+"whole run" is the ``make test`` run named in the README, on the extracted core. Figures of
+the second cut before the core was drawn are from the schematic core without wire loads.
 
 Open
 ----
 
-Switching delay far above its budget
-   The hysteresis window widens with the ramp rate. In a transient at tt with the first
-   level block the ramp turns around at 0.845 V and 1.206 V at 2 uA but at 0.800 V and
-   1.225 V at 8 uA, a window of 0.362 V against 0.425 V. That is the effect of a delay of
-   about 10.5 ns one way measured from the static threshold, where the plan allows 2 ns.
-   With the present level block the untrimmed gain error at code 32 is -14.6% (convert at
-   tt), the nonlinearity is 2.3% of full scale against 1.5% (sweep at tt), and the trim
-   needs code 76 where the bus ends at 63 (trim at tt). Cause: regeneration in the threshold loop starts from zero growth rate at the
-   fold of its transfer curve, so V_r drifts slowly for several nanoseconds before it
-   falls fast. Only 2.0 ns (low) and 2.8 ns (high) pass between the crossing of the ramp
-   with V_r and the turn of the ramp. A core bench with ideal bias currents shows the same
-   delay, and changing the wire loads or the sizes of M3/M4, M5/M6 and M7/M8 moved it by
-   less than 1 ns each. Fix: not made. Both candidate fixes (more threshold current with
-   a smaller R_eq, or a threshold shift proportional to I_C that cancels the delay) change
-   the architecture and need their own design review first.
+Switching delay spread over the corners
+   The extra time of each half period (switching_delay) is 15.8 ns at tt, 3.3 ns at
+   ss_cold and 32.1 ns at ff_hot in the whole run, against 4 ns. Cause: the passage
+   through the fold of the threshold loop starts at a loop gain of one, so it lasts longer
+   where gm/I is low and the nodes are slow, which is hot and on the extracted core. R_s
+   takes a fixed 2*C*R_s from every half period, so it can centre the delay at one corner
+   only, and the spread between cold and hot stays. Attempts:
+
+   1. Two R_s units on the first-cut threshold circuit: 25.7 ns at tt before, 7.1 ns
+      after (convert, sim at tt, schematic).
+   2. A DC swing current steered by a PMOS switch pair (see "Swing current steered by a
+      switch pair"): 22.6 ns at tt before R_s, and the circuit failed at ss_cold.
+   3. Cascoded M3/M4 with three R_s units: 7.8 ns at tt, -2.7 ns at ss_cold and 21.8 ns
+      at ff_hot on the schematic core (whole run before the core was drawn), then
+      15.8, 3.3 and 32.1 ns on the extracted core with the bleed and R_eq of 11 units.
+
+   The row stays pending. Shortening the passage needs less capacitance on vr and pb or
+   a faster regenerative stage, which changes the threshold circuit again.
+
+Nonlinearity and duty cycle at ff_hot
+   At ff_hot the nonlinearity is 3.09% of full scale against 1.5%, and the duty cycle is
+   42.9% at 1 uA (sweep, sim at ff_hot, extracted core). tt and ss_cold meet both rows
+   (1.17% and 0.41%). Cause: the delay at the lower fold grows faster with temperature
+   than at the upper fold, so at 125 C the two half periods differ and the delay that R_s
+   leaves over depends on the current. Attempts:
+
+   1. Three R_s units without the bleed: 0.67% at tt (sweep, sim at tt, schematic), 1.86%
+      at ss_cold in the whole run on the schematic, where R_s over-corrected.
+   2. The bleed of about 9% of the tail into pb, to keep M3/M4 on at the lower fold:
+      1.31% at ss_cold with R_eq of 12 units (extracted core, sim at ss_cold).
+   3. R_eq of 11 units: 1.17% at tt, 0.41% at ss_cold and 3.09% at ff_hot, duty 42.9% at
+      ff_hot (extracted core, sims at each corner).
+
+V_r swing against the supply
+   swing_supply (change of V_r - V_r0 from 1.62 to 1.98 V at code 32) is 1.4% to 1.9%
+   against 0.2%. The first cut moved 13.5% to 16.0%, because M4 saw the supply on its
+   V_SD while the diode M3 did not. Attempts:
+
+   1. Wide-swing cascodes on M3 and M4 with a common gate from a diode below vdd, all
+      0.5 um long: 4.6% at tt (headroom, sim at tt). The cascode of M4 sat near triode at
+      1.62 V, and DIBL of the 0.5 um lvt devices turned a 16 mV difference between the
+      drains of M3 and M4 into 2.8% of A.
+   2. Cascodes 1 um long: 2.6% at tt. Their own DIBL still moves the drain of M4 against
+      that of M3 by about 5 mV at 1.62 V.
+   3. M3/M4 of 8 um by 1 um and a cascode on the bias block's itail output: 1.35% at tt.
+      The tail current now changes by 0.26% from 1.62 to 1.98 V instead of 0.58%.
+
+   The rest comes from the cascode of M4, which has 0.1 to 0.2 V at 1.62 V, and from the
+   V_r0 replica. It feeds the drift row.
+
+Drift at 5 uA
+   The trimmed gain at 5 uA moves by more than 2% over temperature and supply (drift,
+   whole run). Cause: the supply part follows swing_supply, and the temperature part is
+   the delay's rise with temperature, which R_s does not track. Attempts, each with the gain
+   error of the convert bench at tt at -40, 27 and 125 C (schematic):
+
+   1. The first cut's PTAT share (I_PTAT of 1.9 uA in the tail): -2.0%, -10.9% and
+      -22.5%, since V_PTAT and V_od together raise V_HYST by about 10% and the delay
+      takes another 7.5% at 125 C.
+   2. A quarter of that share (one PTAT unit): -9.1%, -12.2% and -17.2%.
+   3. No PTAT share, 11 I_T in the tail: -11.4%, -12.4% and -15.2%.
+
+   The third is built. The curvature left is the delay's, and it needs a delay that
+   tracks temperature or an R_s with a higher temperature coefficient.
 
 Mirror gain spread with mismatch
-   In the trim bench's ten mismatch samples at tt the trim target ranges from code 68 to
-   code 105, and two samples refuse the fit, a spread of more than 20% of gain. Cause: M3 and M4 are 2 um by 0.5 um devices in
-   weak inversion, where a threshold mismatch of a few millivolts moves their current
-   ratio by several percent, and V_HYST follows the mirror gain about 1.5 times. Fix: not
-   made. The mirror needs far more area, a higher overdrive or resistor degeneration,
-   each of which costs speed or headroom, so it is taken up with the switching delay.
+   The V_r swing spreads by 4.2% (sigma over mean, 10 samples, headroom, sim at tt)
+   against the 0.65% ceiling that the untrimmed gain budget gives the mirror gain A.
+   Cause: A is the current ratio of weak-inversion pfet_01v8_lvt devices, whose A_VT of
+   13.9 mV um gives several percent per device at any area that the fold can drive.
+   Attempts:
 
-Mirror gain spread with mismatch
-   In the trim bench's ten mismatch samples at tt the trim target ranges from code 68 to
-   code 105, and two samples refuse the fit, a spread of more than 20% of gain. Cause: M3 and M4 are 2 um by 0.5 um devices in
-   weak inversion, where a threshold mismatch of a few millivolts moves their current
-   ratio by several percent, and V_HYST follows the mirror gain about 1.5 times. Fix: not
-   made. The mirror needs far more area, a higher overdrive or resistor degeneration,
-   each of which costs speed or headroom, so it is taken up with the switching delay.
+   1. The first cut's 2 um by 0.5 um M3/M4: the trim targets at tt spread from code 68 to
+      105 in 10 samples (trim, first-cut whole run).
+   2. A DC swing current from large bias-block mirrors, steered into R_eq by a switch
+      pair, so that A leaves the swing: withdrawn for headroom before its mismatch was
+      measured (see below).
+   3. M3/M4 of 8 um by 1 um: 4.2%. In the whole run the trim still finds a code for
+      most samples; trimmed_gain_mismatch gives the count.
 
-V_r0 steps when the R_eq current switches
-   V_r0 moves by about 20 mV at each threshold edge, about 2.6% of the voltage across
-   R_eq, where the level should hold it within 0.5%. Cause: the flipped voltage follower
-   has too little loop gain at the edge rate. Fix: not made. The follower's loop is not
-   benched yet.
+Headroom at code 0, ss_cold, 1.62 V
+   At code 0 the swing is 23% above that of code 32, and at -40 C and 1.62 V the stack
+   of V_r0, V_sw, M4 and its cascode does not fit. M2 keeps 0.164 V against 0.2 V, M4
+   0.152 V against 0.2 V and its cascode 0.098 V against 0.1 V (headroom, sim at
+   ss_cold, extracted core). Code 63 and every other corner keep more. Attempts:
 
-Gain falls at 125 C
-   At ff_hot the gain at 5 uA, trimmed at 27 C and 1.8 V, falls by 33.6% at 125 C and
-   1.62 V and by 44.8% at 125 C and 1.98 V, and rises by 15.9% at -40 C and 1.62 V (drift
-   bench, the only corner where the trim is in range). The supply part matches the V_r
-   swing's dependence on the supply (about 16% from 1.62 to 1.98 V, headroom bench). The
-   temperature part is not analysed yet. Fix: not made.
+   1. Cascodes 0.5 um long, R_eq of 12 units: M4 0.168 V at tt.
+   2. R_eq of 12 units and half of rsat: M2 0.149 V, M4 0.155 V and the cascode 0.081 V
+      at ss_cold (whole run before the core was drawn).
+   3. R_eq of 11 units, rsat removed and the bleed added: the figures above.
 
-Duty cycle at 1 uA, hot
-   At ff_hot and 1 uA the duty cycle is 42.9% (sweep at ff_hot). Cause: M8 has about
-   1 V of V_SD while the diode M7 has a few hundred millivolts, and in weak inversion at
-   125 C the 1 um channels let the drain voltage move the current, so the capacitor
-   charges faster than it discharges. In a run at ff_hot and 1 uA, M7/M8 of 8 um by 2 um
-   gave 47.4% (16 um by 4 um: 48.2%) against 44.1% for the present devices, but the
-   larger gates slow the charge mirror, and the untrimmed gain error at tt fell to -18.9%
-   (-29.5%). Fix: not made, since it trades against the switching delay.
+   The cascode gate diode sets the split between M4 and its cascode, so one of the two is
+   always short at code 0. A lower V_r0 would take the margin from the tail at the lower
+   fold, which has 0.158 V at tt.
+
+V_r0 step at each edge
+   V_r0 moves by 62 to 92 mV while the ramps cross the thresholds (threshold bench, whole
+   run before the core was drawn) against 3.4 mV, and the follower's impedance reaches 4.8
+   to 9.3 kOhm above its crossover (follower bench) against 155 Ohm. The first version of
+   this entry gave about 20 mV, from an estimate before the threshold bench existed; the
+   bench measures the whole excursion. Cause: the R_eq current of about 22 uA switches
+   into a follower whose impedance above its crossover is several kOhm. Fix: not made. A
+   MIM capacitor on V_r0 sized for 3.4 mV would be about 10 pF, five times the timing
+   capacitor.
+
+Swing current steered by a switch pair (withdrawn)
+   A revision of the threshold circuit set V_sw = I_sw*R_eq with a DC current from the
+   bias block, steered by a pfet_01v8_lvt pair (gates driven by 1:1 copies of M1 and M2
+   into 70 kOhm) into R_eq or into V_r0, so that neither A nor the V_r0 step entered the
+   swing. At tt it converted (+17.9% untrimmed), but at ss_cold the gain error was +52%
+   (convert, sim at ss_cold): with V_r0 at 0.68 V and a V_SG of 0.78 V for the switch at
+   -40 C, the swing source had 0.11 V and fell into triode. Its design review (group D
+   of the design review) showed the same, and a leak of 6% to 11% of I_sw through the off
+   switch at 125 C. The mirror circuit was kept.
+
+missing_cap_plate is a listed miss
+   The planted fault draws and netlists three timing-capacitor plates in place of four.
+   The untrimmed gain error at tt moves from -0.6% to +13.7% (convert, sim at tt on the
+   patched copy), inside the +-18% of function_typical, so no row fails. The capacitor
+   is a quarter smaller, but the delay and R_s terms do not scale with it, so the slope
+   rises by less than a third. The function rows are as wide as the trim reach, so a
+   row that caught this fault would have to be tighter than the specification.
 
 Fixed
 -----
 
+Trim target beyond code 63
+   The first cut needed code 76 at tt and 105 at ss_cold. Cause: the switching delay
+   took about 15% of the gain at code 32. Fix: R_s and R_eq of 11 units centre code 32.
+   The trim finds codes 33 to 40 at the three corners (trim, whole run).
+
+Edges counted during start-up
+   The convert and sweep benches took their third and eleventh rising edges as the first
+   and last of eight periods, and with the new threshold circuit the output toggled
+   during the supply ramp, so the window fell into the precharge. Fix: every bench counts
+   edges from 6 us on, after the start-up allowance.
+
+Runs too short at ss_cold
+   On the extracted core at ss_cold the ninth edge at 2 uA came after the end of the
+   14 us run, so the convert bench failed to measure. Fix: every run is long enough for
+   nine periods of a part 30% slow after the start-up allowance.
+
+Cascode bias starved the tail
+   The first cascode on the bias block's itail output had its gate from a pfet_01v8 diode
+   of W/L 1/20 and a pfet_01v8 cascode. At 1.62 V the output units kept 0.07 V and the
+   tail fell by half. Fix: an lvt cascode and a W/L of about 1/10 for the gate diode, which
+   leave the output units 0.3 V at 1.62 V.
+
+Bleed skewed the duty cycle
+   With M7/M8 1 um long, a bleed into pb moved the duty cycle at tt and 1 uA to 43.0%
+   (sweep, sim at tt). Cause: M8 sees the supply on its V_SD while M7 does not. Fix: M7/M8
+   2 um long; with the bleed the duty cycle is 46% to 50% at tt and ss_cold.
+
 V_r0 follower with little loop gain
    The first V_r0 level was a PMOS flipped voltage follower. Its output impedance at tt was
    1.0 kOhm at 1 kHz with the R_eq current on and 2.0 kOhm with it off, where 155 Ohm
-   (0.5% of R_eq) is wanted, and it peaked at 26 kOhm near 112 MHz. V_r0 moved by 26 mV
-   between the two states and rang at each edge. Cause: the follower transistor had only
-   about 0.12 V of V_SD, and a 0.5 um lvt PMOS has an intrinsic gain near 15, while a
-   longer one has no gate headroom at ss and -40 C. Fix: an NMOS common-gate error
-   amplifier with its source at V_r0 and its gate one V_GS above the replica, an NMOS
-   source follower driving the shunt, and 0.2 pF of compensation split between Miller and
-   ground. Miller compensation alone left a phase dip to about 20 degrees near 20 MHz.
-   The follower bench gives 26 and 60 Ohm at 1 kHz and 67 and 71 degrees of phase margin
-   at tt.
+   (0.5% of R_eq) is wanted, and it peaked at 26 kOhm near 112 MHz. Cause: the follower
+   transistor had only about 0.12 V of V_SD, and a 0.5 um lvt PMOS has an intrinsic gain
+   near 15, while a longer one has no gate headroom at ss and -40 C. Fix: an NMOS
+   common-gate error amplifier with its source at V_r0 and its gate one V_GS above the
+   replica, an NMOS source follower driving the shunt, and 0.2 pF of compensation split
+   between Miller and ground. Miller compensation alone left a phase dip to about 20
+   degrees near 20 MHz.
 
 Floating V_mid
    The steering pair did not switch. Cause: V_mid was a port of the level block that
-   was not wired to the steering block, so the gate of M5 floated. Fix: the core wires
-   V_mid from the level block to the steering pair.
+   was not wired to the steering block, so the gate of M5 floated. Fix: V_mid is wired
+   from the level block to the steering pair.
 
 NMOS follower out of headroom
    The first V_r0 follower was an NMOS flipped voltage follower. With V_r0 near 0.5 V it
@@ -91,8 +187,8 @@ NMOS follower out of headroom
 
 V_mid above the top of V_r
    V_mid came out above V_r high, so M5 could never take the current from M6. Fix: V_mid
-   is half the tail current (2.7 uA) through 111 kOhm of res_high_po above V_r0, which
-   puts it about 0.3 V over V_r0 and inside the swing of V_r.
+   is half the tail current through 111 kOhm of res_high_po above V_r0, which puts it
+   about 0.3 V over V_r0 and inside the swing of V_r.
 
 Level offset of 90 mV
    V_r0 sat about 90 mV off its replica. Cause: the PMOS replica diode had its well on vdd

@@ -11,22 +11,23 @@ set transistors {
     xmtail3  nfet_01v8      1    2    1  tail   itail  vss
     xmtail4  nfet_01v8      1    2    1  tail   itail  vss
     xmcs     nfet_01v8      1    2    1  vc     itail  vss
+    xmbleed  nfet_01v8      0.5  2.8  1  pb     itail  vss
     xm1      nfet_01v8_lvt  4    0.5  2  pa     ramp   tail
     xm2      nfet_01v8_lvt  4    0.5  2  pb     vr     tail
     xm5      nfet_01v8_lvt  2    0.5  2  ramp   vmid   steer
     xm6      nfet_01v8_lvt  2    0.5  2  chg    vr     steer
     xmpre    nfet_01v8      0.42 0.15 1  cap    flag   vr0
-    xm13     pfet_01v8_lvt  2    0.5  1  pa     pa     vdd
-    xm3      pfet_01v8_lvt  2    0.5  1  d3     pb     vdd
-    xm4a     pfet_01v8_lvt  2    0.5  1  d4     pb     vdd
-    xm4b     pfet_01v8_lvt  2    0.5  1  d4     pb     vdd
-    xm4c     pfet_01v8_lvt  2    0.5  1  d4     pb     vdd
-    xm4d     pfet_01v8_lvt  2    0.5  1  d4     pb     vdd
-    xm3c     pfet_01v8_lvt  4    0.5  1  pb     vc     d3
-    xm4ca    pfet_01v8_lvt  4    0.5  1  vr     vc     d4
-    xm4cb    pfet_01v8_lvt  4    0.5  1  vr     vc     d4
-    xm4cc    pfet_01v8_lvt  4    0.5  1  vr     vc     d4
-    xm4cd    pfet_01v8_lvt  4    0.5  1  vr     vc     d4
+    xm13     pfet_01v8_lvt  8    1    1  pa     pa     vdd
+    xm3      pfet_01v8_lvt  8    1    1  d3     pb     vdd
+    xm4a     pfet_01v8_lvt  8    1    1  d4     pb     vdd
+    xm4b     pfet_01v8_lvt  8    1    1  d4     pb     vdd
+    xm4c     pfet_01v8_lvt  8    1    1  d4     pb     vdd
+    xm4d     pfet_01v8_lvt  8    1    1  d4     pb     vdd
+    xm3c     pfet_01v8_lvt  8    1    1  pb     vc     d3
+    xm4ca    pfet_01v8_lvt  8    1    1  vr     vc     d4
+    xm4cb    pfet_01v8_lvt  8    1    1  vr     vc     d4
+    xm4cc    pfet_01v8_lvt  8    1    1  vr     vc     d4
+    xm4cd    pfet_01v8_lvt  8    1    1  vr     vc     d4
     xmcb     pfet_01v8_lvt  0.42 1.5  1  vc     vc     vdd
     xm7      pfet_01v8_lvt  8    2    2  chg    chg    vdd
     xm8      pfet_01v8_lvt  8    2    2  ramp   chg    vdd
@@ -35,6 +36,7 @@ set transistors {
 # Transistor rows from bottom to top: body net and order of units, "-" is a dummy
 set rows {
     tail     vss  {- xmtd1 xmtail1 xmtail2 xmtd2 xmcs xmtd3 xmtail3 xmtail4 xmtd4 -}
+    bleed    vss  {xmbleed}
     pair     vss  {- xm1 xm2 xm2 xm1 -}
     load     vdd  {- xm13 xm4a xm4b xm3 xm4c xm4d -}
     cascode  vdd  {- xm4ca xm4cb xm3c xm4cc xm4cd -}
@@ -49,8 +51,8 @@ set unit_resistor {w 1.41 l 9.2}
 set strings {
     bias   200  vss   force
     ptat    60  vss   rptat
-    eq      12  vr0   vr
-    delay    2  ramp  cap
+    eq      11  vr0   vr
+    delay    3  ramp  cap
 }
 set tap_first 137
 set tap_count 63

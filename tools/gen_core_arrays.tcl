@@ -6,7 +6,7 @@ set unitL 9.2
 set stringUnits 200
 set tapBase 137
 set codes 64
-set eqUnits 12
+set eqUnits 11
 set ptatUnits 60
 set delayUnits 3
 set cellDir [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join [file dirname [info script]] .. cells]}]
