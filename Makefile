@@ -7,7 +7,7 @@ CONFIG := signoff/kavrelaxcco.toml
 CONFIGS := $(CONFIG) signoff/core.toml
 GENERATED := cells/resistor_array.spice cells/tap_selector.spice
 
-.PHONY: all cells layout picture run test unit signoff pending clean
+.PHONY: all cells layout picture run test unit signoff pending crossings clean
 
 all: cells
 
@@ -45,6 +45,20 @@ unit:
 
 signoff: cells layout
 	signoff run $(CONFIG)
+
+# The shortest bench of each block at the crossings of signoff/crossings.toml, one at a
+# time on one thread, outside CI; doc/crossings.rst records what they printed
+CROSSING_BENCHES ?= threshold headroom follower loop trimlaw startup convert
+CROSSING_CORNERS ?= ss_cold_nom ff_hot_lowv ss_res_low ff_res_high
+
+crossings: cells layout
+	mkdir -p build/crossings
+	@status=0; for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "crossings: $$bench at $$corner"; \
+	    signoff sim signoff/crossings.toml $$bench --corner $$corner -j 1 \
+	        --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1 \
+	        || { echo "crossings: $$bench at $$corner failed to run"; status=1; }; \
+	done; done; exit $$status
 
 pending:
 	@echo "Pending items (signoff/pending):"
