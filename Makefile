@@ -57,7 +57,7 @@ crossings: cells layout
 	    echo "crossings: $$bench at $$corner"; \
 	    signoff sim signoff/crossings.toml $$bench --corner $$corner -j 1 \
 	        --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1 \
-	        || { echo "crossings: $$bench at $$corner failed to run"; status=1; }; \
+	        || { echo "crossings: $$bench at $$corner missed a row or failed to run, see its log"; status=1; }; \
 	done; done; exit $$status
 
 pending:

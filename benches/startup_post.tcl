@@ -14,6 +14,11 @@ set start [waveform::first_steady_edge $edges]
 puts "start_us = [expr {($start - $rampEnd) * 1e6}]"
 
 # Settle the loop current and the PTAT source
+# Each converter edge couples a glitch of about 1.5% and 30 ns into rptat (extracted core),
+# so both are read through a 100 ns window mean; the bias settles over microseconds.
 # Count a source settled within the ramp as settled at its end
-set settle [expr {max($rampEnd, [waveform::settle_time $time $force], [waveform::settle_time $time $ptat])}]
+set window 100e-9
+set forceMean [waveform::window_mean $time $force $window]
+set ptatMean [waveform::window_mean $time $ptat $window]
+set settle [expr {max($rampEnd, [waveform::settle_time $time $forceMean], [waveform::settle_time $time $ptatMean])}]
 puts "bias_settle_us = [expr {($settle - $rampEnd) * 1e6}]"

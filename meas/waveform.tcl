@@ -101,3 +101,54 @@ proc waveform::settle_time {time values {tolerance 0.01}} {
     }
     return $settled
 }
+
+# Mean of a signal over a window of the given width centred on each sample, clipped at
+# the ends of the record; it takes out short edge glitches before a settling time is read
+proc waveform::window_mean {time values width} {
+    set count [llength $time]
+    if {$count != [llength $values] || $count < 2} {
+        error "waveform: window_mean needs equal time and value lists of two or more samples"
+    }
+    if {!($width > 0)} {
+        error "waveform: window_mean needs a positive width"
+    }
+
+    # Running integral by trapezoids
+    set integral [list 0.0]
+    for {set k 1} {$k < $count} {incr k} {
+        set dt [expr {[lindex $time $k] - [lindex $time $k-1]}]
+        if {$dt < 0} {
+            error "waveform: window_mean needs time in increasing order"
+        }
+        lappend integral [expr {[lindex $integral end] + 0.5 * $dt * ([lindex $values $k] + [lindex $values $k-1])}]
+    }
+
+    set first [lindex $time 0]
+    set last [lindex $time end]
+    set half [expr {0.5 * $width}]
+    set low 0
+    set high 0
+    set means {}
+    foreach t $time {
+        set a [expr {max($first, $t - $half)}]
+        set b [expr {min($last, $t + $half)}]
+        while {$low < $count - 2 && [lindex $time $low+1] <= $a} { incr low }
+        while {$high < $count - 2 && [lindex $time $high+1] <= $b} { incr high }
+        if {$b <= $a} {
+            error "waveform: window_mean has an empty window at $t"
+        }
+        set sum [expr {[waveform::IntegralTo $time $values $integral $high $b] - [waveform::IntegralTo $time $values $integral $low $a]}]
+        lappend means [expr {$sum / ($b - $a)}]
+    }
+    return $means
+}
+
+# Integral from the first sample to time tau, which lies in the interval that starts at index k
+proc waveform::IntegralTo {time values integral k tau} {
+    set t0 [lindex $time $k]
+    set v0 [lindex $values $k]
+    set t1 [lindex $time $k+1]
+    set v1 [lindex $values $k+1]
+    set v [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($tau - $t0) / ($t1 - $t0) : $v0}]
+    return [expr {[lindex $integral $k] + 0.5 * ($tau - $t0) * ($v0 + $v)}]
+}

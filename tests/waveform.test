@@ -125,4 +125,46 @@ test settle-1.6 {a zero final value fails} -body {
     waveform::settle_time {0 1 2} {1.0 0.5 0.0}
 } -returnCodes error -match glob -result {*final value is zero*}
 
+# Window mean
+test window-1.1 {a constant comes back unchanged} -body {
+    lmap v [waveform::window_mean {0 1e-9 2e-9 3e-9 4e-9} {2.0 2.0 2.0 2.0 2.0} 2e-9] {format %.6f $v}
+} -result {2.000000 2.000000 2.000000 2.000000 2.000000}
+
+test window-1.2 {a ramp comes back unchanged where the whole window fits} -body {
+    set time {}
+    for {set k 0} {$k <= 10} {incr k} { lappend time [expr {$k * 1e-9}] }
+    set values [lmap t $time {expr {$t * 1e9}}]
+    lmap v [lrange [waveform::window_mean $time $values 4e-9] 2 8] {format %.6f $v}
+} -result {2.000000 3.000000 4.000000 5.000000 6.000000 7.000000 8.000000}
+
+test window-1.3 {a 20 ns spike is a fifth as high through a 100 ns window} -body {
+    set time {}
+    set values {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        lappend time [expr {$k * 1e-9}]
+        lappend values [expr {$k >= 500 && $k < 520 ? 1.05 : 1.0}]
+    }
+    format %.3f [tcl::mathfunc::max {*}[waveform::window_mean $time $values 100e-9]]
+} -result {1.010}
+
+test window-1.4 {a short glitch in the last tenth no longer stops the settling time} -body {
+    lassign [exponential 1.0 0.0 100e-9] time values
+    foreach k {1850 1851 1852 1853 1854 1855 1856 1857 1858 1859} { lset values $k 0.985 }
+    format %.0f [expr {[waveform::settle_time $time [waveform::window_mean $time $values 100e-9]] * 1e9}]
+} -result {464}
+
+test window-1.5 {the same glitch without the window fails the settling time} -body {
+    lassign [exponential 1.0 0.0 100e-9] time values
+    foreach k {1850 1851 1852 1853 1854 1855 1856 1857 1858 1859} { lset values $k 0.985 }
+    waveform::settle_time $time $values
+} -returnCodes error -match glob -result {*never settles*}
+
+test window-1.6 {unequal lists fail} -body {
+    waveform::window_mean {0 1 2} {1 2} 1
+} -returnCodes error -match glob -result {*equal time and value lists*}
+
+test window-1.7 {a zero width fails} -body {
+    waveform::window_mean {0 1 2} {1 2 3} 0
+} -returnCodes error -match glob -result {*positive width*}
+
 cleanupTests
