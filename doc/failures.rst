@@ -11,8 +11,8 @@ Open
 ----
 
 Switching delay spread over the corners
-   The extra time of each half period (switching_delay) is 15.8 ns at tt, 3.3 ns at
-   ss_cold and 32.1 ns at ff_hot in the whole run, against 4 ns. Cause: the passage
+   The extra time of each half period (switching_delay) is 15.8 ns at tt, 3.2 ns at
+   ss_cold and 32.0 ns at ff_hot in the whole run, against 4 ns. Cause: the passage
    through the fold of the threshold loop starts at a loop gain of one, so it lasts longer
    where gm/I is low and the nodes are slow, which is hot and on the extracted core. R_s
    takes a fixed 2*C*R_s from every half period, so it can centre the delay at one corner
@@ -24,15 +24,15 @@ Switching delay spread over the corners
       switch pair"): 22.6 ns at tt before R_s, and the circuit failed at ss_cold.
    3. Cascoded M3/M4 with three R_s units: 7.8 ns at tt, -2.7 ns at ss_cold and 21.8 ns
       at ff_hot on the schematic core (whole run before the core was drawn), then
-      15.8, 3.3 and 32.1 ns on the extracted core with the bleed and R_eq of 11 units.
+      15.8, 3.2 and 32.0 ns on the extracted core with the bleed and R_eq of 11 units.
 
    The row stays pending. Shortening the passage needs less capacitance on vr and pb or
    a faster regenerative stage, which changes the threshold circuit again.
 
 Nonlinearity and duty cycle at ff_hot
-   At ff_hot the nonlinearity is 3.09% of full scale against 1.5%, and the duty cycle is
-   42.9% at 1 uA (sweep, sim at ff_hot, extracted core). tt and ss_cold meet both rows
-   (1.17% and 0.41%). Cause: the delay at the lower fold grows faster with temperature
+   At ff_hot the nonlinearity is 3.08% of full scale against 1.5%, and the duty cycle is
+   43.3% at 10 uA (sweep, whole run). tt and ss_cold meet both rows (1.17% and 0.41%,
+   duty 45.8% to 49.9%). Cause: the delay at the lower fold grows faster with temperature
    than at the upper fold, so at 125 C the two half periods differ and the delay that R_s
    leaves over depends on the current. Attempts:
 
@@ -40,12 +40,12 @@ Nonlinearity and duty cycle at ff_hot
       at ss_cold in the whole run on the schematic, where R_s over-corrected.
    2. The bleed of about 9% of the tail into pb, to keep M3/M4 on at the lower fold:
       1.31% at ss_cold with R_eq of 12 units (extracted core, sim at ss_cold).
-   3. R_eq of 11 units: 1.17% at tt, 0.41% at ss_cold and 3.09% at ff_hot, duty 42.9% at
-      ff_hot (extracted core, sims at each corner).
+   3. R_eq of 11 units: 1.17% at tt, 0.41% at ss_cold and 3.08% at ff_hot, duty 43.3% at
+      ff_hot and 10 uA (whole run).
 
 V_r swing against the supply
-   swing_supply (change of V_r - V_r0 from 1.62 to 1.98 V at code 32) is 1.4% to 1.9%
-   against 0.2%. The first cut moved 13.5% to 16.0%, because M4 saw the supply on its
+   swing_supply (change of V_r - V_r0 from 1.62 to 1.98 V at code 32) is 1.42% to 1.78%
+   against 0.2% (whole run). The first cut moved 13.5% to 16.0%, because M4 saw the supply on its
    V_SD while the diode M3 did not. Attempts:
 
    1. Wide-swing cascodes on M3 and M4 with a common gate from a diode below vdd, all
@@ -63,8 +63,10 @@ V_r swing against the supply
 Drift at 5 uA
    The trimmed gain at 5 uA moves by more than 2% over temperature and supply (drift,
    whole run). Cause: the supply part follows swing_supply, and the temperature part is
-   the delay's rise with temperature, which R_s does not track. Attempts, each with the gain
-   error of the convert bench at tt at -40, 27 and 125 C (schematic):
+   the delay's rise with temperature, which R_s does not track. The whole run gives
+   -1.09 to +0.71% at tt, -1.34 to +2.97% at ss_cold and -1.93 to -0.58% at ff_hot.
+   Attempts, each with the gain error of the convert bench at tt at -40, 27 and 125 C
+   (schematic, before R_s was added):
 
    1. The first cut's PTAT share (I_PTAT of 1.9 uA in the tail): -2.0%, -10.9% and
       -22.5%, since V_PTAT and V_od together raise V_HYST by about 10% and the delay
@@ -76,7 +78,7 @@ Drift at 5 uA
    tracks temperature or an R_s with a higher temperature coefficient.
 
 Mirror gain spread with mismatch
-   The V_r swing spreads by 4.2% (sigma over mean, 10 samples, headroom, sim at tt)
+   The V_r swing spreads by 4.19% (sigma over mean, 10 samples, headroom, whole run)
    against the 0.65% ceiling that the untrimmed gain budget gives the mirror gain A.
    Cause: A is the current ratio of weak-inversion pfet_01v8_lvt devices, whose A_VT of
    13.9 mV um gives several percent per device at any area that the fold can drive.
@@ -87,14 +89,14 @@ Mirror gain spread with mismatch
    2. A DC swing current from large bias-block mirrors, steered into R_eq by a switch
       pair, so that A leaves the swing: withdrawn for headroom before its mismatch was
       measured (see below).
-   3. M3/M4 of 8 um by 1 um: 4.2%. In the whole run the trim still finds a code for
-      most samples; trimmed_gain_mismatch gives the count.
+   3. M3/M4 of 8 um by 1 um: 4.19%. In the whole run the trim finds a code for 29 of
+      the 30 samples; sample 5 at ss_cold needs code 64.8.
 
 Headroom at code 0, ss_cold, 1.62 V
    At code 0 the swing is 23% above that of code 32, and at -40 C and 1.62 V the stack
    of V_r0, V_sw, M4 and its cascode does not fit. M2 keeps 0.164 V against 0.2 V, M4
-   0.152 V against 0.2 V and its cascode 0.098 V against 0.1 V (headroom, sim at
-   ss_cold, extracted core). Code 63 and every other corner keep more. Attempts:
+   0.152 V against 0.2 V and its cascode 0.098 V against 0.1 V (headroom at ss_cold,
+   whole run). Code 63 and every other corner keep more. Attempts:
 
    1. Cascodes 0.5 um long, R_eq of 12 units: M4 0.168 V at tt.
    2. R_eq of 12 units and half of rsat: M2 0.149 V, M4 0.155 V and the cascode 0.081 V
@@ -106,9 +108,9 @@ Headroom at code 0, ss_cold, 1.62 V
    fold, which has 0.158 V at tt.
 
 V_r0 step at each edge
-   V_r0 moves by 62 to 92 mV while the ramps cross the thresholds (threshold bench, whole
-   run before the core was drawn) against 3.4 mV, and the follower's impedance reaches 4.8
-   to 9.3 kOhm above its crossover (follower bench) against 155 Ohm. The first version of
+   V_r0 moves by 47.6 to 66.0 mV while the ramps cross the thresholds (threshold bench,
+   whole run) against 3.4 mV, and the follower's impedance reaches 4.2 to 7.8 kOhm above
+   its crossover (follower bench, whole run) against 155 Ohm. The first version of
    this entry gave about 20 mV, from an estimate before the threshold bench existed; the
    bench measures the whole excursion. Cause: the R_eq current of about 22 uA switches
    into a follower whose impedance above its crossover is several kOhm. Fix: not made. A
@@ -139,7 +141,7 @@ Fixed
 Trim target beyond code 63
    The first cut needed code 76 at tt and 105 at ss_cold. Cause: the switching delay
    took about 15% of the gain at code 32. Fix: R_s and R_eq of 11 units centre code 32.
-   The trim finds codes 33 to 40 at the three corners (trim, whole run).
+   The trim finds codes 32, 36 and 28 at tt, ss_cold and ff_hot (trim, whole run).
 
 Bias settling read on edge glitches
    The startup bench gave no value at any corner in the whole run: the PTAT source never

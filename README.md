@@ -9,10 +9,16 @@ levels V_HYST apart. V_HYST is set by reference-ratio hysteresis: the threshold 
 V_REF/R_bias, a PMOS mirror of gain 4 drives it into R_eq, and the swing is a ratio of
 res_high_po unit counts times the 0.2 V reference. A 6-bit trim bus selects the R_bias tap.
 
-This is a first cut. Every block is transistors and simulated at the three corners, but the
-converter misses several rows of the specification (see the results below and
-`signoff/pending`). The core is drawn and matches its schematic, and the converter's benches
-simulate its extracted netlist. The results below are still from the schematic.
+This is the second cut. The threshold circuit was redone after the first cut missed most
+binding rows: cascoded M3/M4 at one V_SD, a bleed that keeps them on through the lower
+fold, R_s in series with the timing capacitor against the switching delay, R_eq of 11
+units so that code 32 sits between the slow and fast corners, no PTAT share in the tail,
+and a V_r0 follower with a common-gate error amplifier. The core is drawn, passes DRC and
+LVS, and every bench of the converter simulates its extracted netlist; bias, level,
+tap_selector, input_mirror and output_buffer are not drawn yet and are simulated from
+their schematics. Twelve rows of the specification and of the project's own are still
+missed, and the rows of the Verilog-A model are not built; each is listed in `signoff/pending` with its best figure, and each that had three
+attempts has them in the design failures record (`doc/failures.rst`).
 
 ## Block diagram
 
@@ -21,19 +27,21 @@ simulate its extracted netlist. The results below are still from the schematic.
                |        |
         +------+--------+------------------------------+
         | bias: Miller OTA, beta-multiplier source,     |
-        | NMOS follower into the R_bias string          |
+        | NMOS follower into the R_bias string,         |
+        | cascoded tail output                          |
         +--+-------------+-------------+----------------+
-           | sense/force | m*I_T+I_PTAT| level bias
+           | sense/force | 11 I_T      | level bias
         +--+-------------+-------------+----------------------------------+
-        | core                                                            |
-        |  resistor_array (R_bias 200 units, R_eq 12, R_PTAT 60)          |
-        |  tap_selector (64-to-1 Kelvin tree)                             |
-        |  level (V_r0 replica and common-gate follower, V_mid)            |
-        |  threshold (M1/M2, mirror gain 4 into R_eq) --- pa, pb ---------+--> output_buffer --> out
+        | core (drawn)                                                    |
+        |  resistor_array (R_bias 200 units, R_PTAT 60, R_eq 11, R_s 3)   |
+        |  threshold (M1/M2, cascoded mirror gain 4 into R_eq, bleed)     |
+        |     --- pa, pb ---------------------------------------------+---+--> output_buffer --> out
         |  steering (M5/M6, charge mirror M7/M8, precharge), 2 pF cap     |
         +-----------------------------+-----------------------------------+
+        tap_selector (64-to-1 Kelvin tree), level (V_r0 replica, common-gate
+        error amplifier and source follower, V_mid), beside the core
                                       | steer
-  iin --> input_mirror (1:1, self-biased cascode) 
+  iin --> input_mirror (1:1, self-biased cascode)
 ```
 
 ## Ports
@@ -48,48 +56,63 @@ simulate its extracted netlist. The results below are still from the schematic.
 
 ## Results
 
-Figures from one whole `signoff run signoff/kavrelaxcco.toml` of 2026-12-25, on the
-schematic (no layout is extracted yet) with estimated wire loads. Corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C,
-1.62 V, high R and C) and ff_hot (ff, 125 C, 1.98 V, low R and C).
+Figures from the whole run of 2026-12-25 (`make test`, started 11:37 UTC, 47 minutes on
+8 cores; the "whole run" below). The core is simulated from its extracted netlist, the
+other blocks from their schematics, so `signoff` labels every figure as a schematic one.
+Corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C) and ff_hot (ff,
+125 C, 1.98 V, low R and C). The startup rows gave no value in that run because of a
+fault in the bench's post-processing (see the design failures record); their figures
+are from the same run's waveforms read again with the corrected post-processing.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, untrimmed gain error at code 32 | ±18% | -14.6% | | | met |
-| function, the same at every corner | ±18% | -14.6% | -6.8% | -17.4% | met |
-| trimmed_gain | ±0.75% | refused | refused | -0.10% | missed, the trim target lies above code 63 |
-| trimmed_gain_mismatch, 10 samples | ±0.75% | none trimmed | none trimmed | 4 trimmed, -0.10 to +0.18% | missed |
-| drift, -40 and 125 C, 1.62 and 1.98 V | ±2% | not measured | not measured | -44.8 to +15.9% | missed |
-| nonlinearity | ≤ 1.5% | 2.32% | 2.23% | 2.70% | missed |
-| duty_cycle, 1 and 10 uA | 45 to 55% | 47.0, 47.0% | 49.7, 49.8% | 42.3, 44.7% | missed at ff_hot |
-| phase_margin, codes 0 and 63 | ≥ 60 deg | 69.3, 76.2 | 74.3, 83.3 | 61.8, 65.2 | met |
-| startup | ≤ 5 us | 3.25 us | 2.73 us | 3.02 us | met |
-| bias_startup | ≤ 5 us | 1.11 us | 1.27 us | 1.01 us | met |
-| supply_current at 10 uA, less I_C | ≤ 60 uA | 46.4 uA | | | met |
+| function_typical, untrimmed gain error at code 32 | ±18% | -0.57% | | | met |
+| function, the same at every corner | ±18% | -0.57% | +0.74% | -8.67% | met |
+| trimmed_gain, code found by the trim | ±0.75% | -0.26% (code 32) | -0.05% (code 36) | -0.20% (code 28) | met |
+| trimmed_gain_mismatch, 10 samples a corner | ±0.75% | 10 trimmed, -0.25 to +0.28% | 9 trimmed, -0.66 to +0.30%; sample 5 needs code 64.8 | 10 trimmed, -0.27 to +0.24% | missed |
+| drift, -40 and 125 C, 1.62 and 1.98 V | ±2% | -1.09 to +0.71% | -1.34 to +2.97% | -1.93 to -0.58% | missed at ss_cold, 125 C |
+| nonlinearity | ≤ 1.5% | 1.17% | 0.41% | 3.08% | missed at ff_hot |
+| duty_cycle, 1 and 10 uA | 45 to 55% | 48.4, 45.8% | 49.9, 48.5% | 46.1, 43.3% | missed at ff_hot |
+| phase_margin, codes 0 and 63 | ≥ 60 deg | 75.7, 83.5 | 80.2, 90.0 | 68.8, 73.4 | met |
+| startup | ≤ 5 us | 3.60 us | 4.05 us | 2.95 us | met |
+| bias_startup | ≤ 5 us | 1.61 us | 1.81 us | 1.08 us | met |
+| supply_current at 10 uA, less I_C | ≤ 60 uA | 52.7 uA | | | met |
 | trim_step | ≤ 0.6% | 0.592% | 0.593% | 0.594% | met |
 | trim_span, below and above | ≥ 18% | 18.9, 18.3% | 18.9, 18.3% | 18.9, 18.4% | met |
 | model_agreement | ±1% | | | | not built |
-| jitter (stretch, estimate from .noise) | ≤ 500 ppm | 6,845 | 5,832 | 7,659 | missed |
+| jitter (stretch, estimate from .noise) | ≤ 500 ppm | 6,236 | 6,584 | 5,992 | missed |
 | model_nonlinearity (stretch) | ≤ 0.75% | | | | not built |
 
-The project adds rows of its own on the threshold circuit and the V_r0 follower:
+The project adds rows of its own on the threshold circuit, the V_r0 follower and the
+threshold bench. The headroom rows are taken at code 0 and code 63, at the corner's supply
+and at 1.62 V, and give the least.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| m2_headroom, V_DS of M2, codes 0 and 63, corner supply and 1.62 V | ≥ 0.2 V | 0.377 V | 0.278 V | 0.489 V | met |
-| tail_headroom | ≥ 0.15 V | 0.535 V | 0.463 V | 0.636 V | met |
-| m4_headroom, V_SD of M4 with V_r at its top | ≥ 0.2 V | 0.328 V | 0.349 V | 0.305 V | met |
-| steering_headroom, across the input mirror at 10 uA | ≥ 0.3 V | 0.451 V | 0.380 V | 0.553 V | met |
-| swing_supply, V_r swing from 1.62 to 1.98 V | ±0.2% | 13.5% | 15.0% | 16.0% | missed |
-| follower_phase_margin, R_eq current on and off | ≥ 60 deg | 70.7, 67.2 | 72.8, 70.0 | 69.2, 64.8 | met |
-| follower_impedance_low, at 1 kHz | ≤ 155 Ohm | 26, 60 | 37, 69 | 26, 65 | met |
-| follower_impedance, 1 kHz to 100 MHz | ≤ 155 Ohm | 5,373, 8,408 | 5,466, 8,322 | 5,144, 8,479 | missed |
-| switching_delay, extra time of each half period from the 2 and 8 uA periods | ≤ 4 ns | 25.7 ns | 23.3 ns | 27.5 ns | missed |
+| m2_headroom, V_DS of M2 | ≥ 0.2 V | 0.327 V | 0.164 V | 0.526 V | missed at ss_cold, code 0 |
+| tail_headroom | ≥ 0.15 V | 0.455 V | 0.448 V | 0.466 V | met |
+| m4_headroom, V_SD of M4 with V_r at its top | ≥ 0.2 V | 0.166 V | 0.152 V | 0.191 V | missed |
+| m4_cascode_headroom | ≥ 0.1 V | 0.134 V | 0.098 V | 0.166 V | missed at ss_cold |
+| steering_headroom, across the input mirror at 10 uA | ≥ 0.3 V | 0.365 V | 0.358 V | 0.377 V | met |
+| swing_supply, V_r swing from 1.62 to 1.98 V | ±0.2% | 1.42% | 1.47% | 1.78% | missed |
+| swing_mismatch, sigma over mean of the V_r swing, 10 samples | ≤ 0.65% | 4.19% | | | missed |
+| follower_phase_margin, R_eq current on and off | ≥ 60 deg | 74.9, 65.6 | 78.4, 69.9 | 71.0, 61.4 | met |
+| follower_impedance_low, at 1 kHz | ≤ 155 Ohm | 24, 48 | 36, 57 | 26, 56 | met |
+| follower_impedance, 1 kHz to 100 MHz | ≤ 155 Ohm | 4,444, 7,010 | 4,153, 6,632 | 4,964, 7,755 | missed |
+| switching_delay, extra time of each half period from the 2 and 8 uA periods | ≤ 4 ns | 15.8 ns | 3.2 ns | 32.0 ns | missed at tt and ff_hot |
+| vr0_step, V_r0 excursion while the ramps cross the thresholds | ≤ 3.4 mV | 55.8 mV | 66.0 mV | 47.6 mV | missed |
+| fold_tail_headroom, V_DS of the tail at the lower fold | ≥ 0.15 V | 0.192 V | 0.174 V | 0.219 V | met |
 
-The main open problem is that the hysteresis window widens with the ramp rate (the
-switching_delay row), so the gain
-falls with current and the trim target lies outside the bus at tt and ss_cold. The drift
-at 125 C and the V_r swing's dependence on the supply are the next largest. `doc/failures.rst` and
-`doc/design_review.rst` give the cases and what covers each.
+Code 32 now lies between the slow and fast corners (codes 32, 36 and 28), and 29 of the 30
+mismatch samples trim to within 0.66%. What is left is the spread of the switching delay
+over temperature and process (3 to 32 ns), which sets the nonlinearity and duty cycle at
+ff_hot and the drift at ss_cold; the headroom at code 0 at ss_cold; and the V_r0 follower,
+whose impedance above its crossover lets V_r0 step by tens of mV. The design failures
+record has the causes and attempts, and `doc/design_review.rst` gives the review findings
+with the run that covers each. The planted circuit fault missing_cap_plate is a listed
+miss: with three capacitor plates instead of four the untrimmed gain error at tt moves to
++13.7%, inside the ±18% of function_typical, because the delay and R_s terms do not scale
+with the capacitor.
 
 ## Using it
 
@@ -99,7 +122,7 @@ specification. Set up and check the converter with two commands:
 
 ```
 make run     # simulates the converter at tt and prints frequency against current
-make test    # runs the tcltest suite and the whole signoff run, then prints signoff/pending
+make test    # runs the tcltest suite and the signoff runs of the converter and the core, then prints signoff/pending
 ```
 
 `make test` is the command that CI calls (`.ci/run`). To work on one bench at one corner,
@@ -130,11 +153,11 @@ together.
 | M1/M2, M5/M6, M7/M8 | one row each, two units a device in ABBA, dummies at the ends |
 | xm13, xm3 and xm4a..xm4d | one row, xm3 between two M4 units on each side, xm13 at the left end, dummies at the ends |
 | Cascodes xm3c and xm4ca..xm4cd | one row, xm3c between two cascodes on each side, dummies at the ends |
-| xmcb, xmpre | alone, each in its own row |
+| xmbleed, xmcb, xmpre | alone, each in its own row |
 | Resistor array | 274 units in 5 rows of 55 inside a frame of dummies and a substrate ring, with one more dummy in the last place. R_bias, R_PTAT and R_eq are split in halves around R_s, so all four share the array's centroid |
 | Timing capacitor | four plates in a 2 x 2 block, right of the transistor rows |
 
-The rows of the threshold circuit are stacked from the tail up (tail mirror, M1/M2, loads,
+The rows of the threshold circuit are stacked from the tail up (tail mirror, bleed, M1/M2, loads,
 cascodes, cascode-gate diode), so that pa, pb and the cascode nets stay short. The steering
 pair, the charge mirror and xmpre are placed above them, below the resistor array.
 
@@ -157,16 +180,20 @@ The core has one row of its own in `signoff/core.toml`, the one-way delay of the
 bench at a ramp of 5 uA/C. The bench simulates the extracted core with the schematics of
 bias, level, tap_selector and output_buffer. Because those blocks are not drawn yet,
 signoff labels the figures as schematic ones and fails the row, so it stands in
-`signoff/pending`.
+`signoff/pending`. Figures from the whole run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| core_delay | ≤ 15 ns | 13.29 | 12.02 | 15.98 | missed at ff_hot, open |
+| core_delay | ≤ 15 ns | 20.48 ns | 17.59 ns | 25.22 ns | missed, open |
 
-The schematic core gives 7.49 ns at tt, so the wiring adds about 6 ns. Note that
-Magic extracts about 23 fF of fringe capacitance between the plates of each MIM plate, so
-the cap node carries about 140 fF of parasitics besides the 2 pF. The wiring of vr, pb
-and pa extracts at about 45, 26 and 22 fF.
+The core's area is 32,255 um² (whole run).
+
+### Crossings
+
+`make crossings` runs the shortest bench of each block once, on one thread, at the four
+crossings of `signoff/crossings.toml`: ss at -40 C and 1.62 V, ff at 125 C and 1.62 V, and
+passives against transistors (ss with low R and C, ff with high R and C). It is not part
+of CI; it takes a few hours. `doc/crossings.rst` records what each run printed, misses too.
 
 ### Trimming
 
@@ -193,8 +220,10 @@ whole procedure in simulation.
 ## CI
 
 `.ci/run` installs Tcl, ngspice, make and patch where they are missing, checks for signoff,
-Magic and the PDK, and runs `make test`, which draws the core first. Its last line is 'N passed, N failed'. On a clean clone
-with 8 cores it took 9 minutes of wall time (run of 2026-12-25), nearly all of it the
-signoff run; the tcltest suite takes under a second.
+Magic and the PDK, and runs `make test`, which draws the core first. Its last line is 'N
+passed, N failed'. On a clean clone with 8 cores it took CI_WALL of wall time (CI_RUN),
+nearly all of it the signoff run of the converter; the tcltest suite takes a few seconds.
+That is over the 30 minutes that a CI run should take: the trim and drift benches simulate
+the extracted core at every corner, sample and temperature, and are the longest.
 
 `signoff` is a tool this project needs. Only SIGNOFF PASS is signed off.
