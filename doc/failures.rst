@@ -66,7 +66,7 @@ Drift at 5 uA
    the delay's rise with temperature, which R_s does not track. The whole run gives
    -1.09 to +0.71% at tt, -1.34 to +2.97% at ss_cold and -1.93 to -0.58% at ff_hot.
    Attempts, each with the gain error of the convert bench at tt at -40, 27 and 125 C
-   (schematic, before R_s was added):
+   (schematic):
 
    1. The first cut's PTAT share (I_PTAT of 1.9 uA in the tail): -2.0%, -10.9% and
       -22.5%, since V_PTAT and V_od together raise V_HYST by about 10% and the delay
