@@ -7,8 +7,10 @@ vrefs vrefs 0 0.2
 rref vrefs vref 1k
 cref vref 0 10p
 
-* Sensor
-isens 0 iin dc 5u
+* Sensor, off: the trim law is the DC current of the bias loop, and with a sensor current
+* the converter has no stable operating point, so at ss, -40 C and nominal passives ngspice
+* fell back to a transient operating point, a snapshot of the running converter
+isens 0 iin dc 0
 rsens iin 0 100meg
 
 * Trim bits, set by the loop below

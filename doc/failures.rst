@@ -143,6 +143,17 @@ Trim target beyond code 63
    took about 15% of the gain at code 32. Fix: R_s and R_eq of 11 units centre code 32.
    The trim finds codes 32, 36 and 28 at tt, ss_cold and ff_hot (trim, whole run).
 
+Trim law read from a running converter
+   At the crossing of ss, -40 C and 1.62 V with nominal passives the trimlaw bench ran
+   past its 30 minute limit (crossings record). Cause: with the sensor at 5 uA the
+   converter has no stable operating point, so each operating point failed gmin and
+   source stepping and ngspice fell back to a transient operating point, a snapshot of
+   the running converter; at codes such as 30 and 32 it caught the bias loop off
+   regulation (sense 0.11 to 0.14 V instead of 0.2 V). Fix: the bench runs with the
+   sensor off, since the trim law is the DC current of the bias loop. Every code then
+   converges by gmin stepping, and at tt trim_step and trim_span are unchanged (0.592%,
+   18.3 and 18.9%, trimlaw, sim at tt).
+
 Bias settling read on edge glitches
    The startup bench gave no value at any corner in the whole run: the PTAT source never
    settled within 1% of its final sample. Cause: on the extracted core each converter
