@@ -113,9 +113,19 @@ V_r0 step at each edge
    its crossover (follower bench, whole run) against 155 Ohm. The first version of
    this entry gave about 20 mV, from an estimate before the threshold bench existed; the
    bench measures the whole excursion. Cause: the R_eq current of about 22 uA switches
-   into a follower whose impedance above its crossover is several kOhm. Fix: not made. A
-   MIM capacitor on V_r0 sized for 3.4 mV would be about 10 pF, five times the timing
-   capacitor.
+   into a follower whose impedance above its crossover is several kOhm. Attempt:
+
+   1. 10 pF of MIM on V_r0 in the level block, as the plan's quiet V_r0 asks: vr0_step
+      42.3 mV at tt (threshold, sim at tt), while the follower's phase margin fell to
+      9.9 degrees and its impedance above the crossover stayed at 5.3 to 7.2 kOhm
+      (follower, sim at tt). The capacitor puts a pole near gm/C, a few MHz, under the
+      loop's crossover of 70 to 140 MHz. Not kept.
+
+   Worked by hand from estimated transconductances: to make that capacitor the dominant
+   pole, the error node would need under about 40 kOhm, which leaves a loop gain near
+   11 and about 550 Ohm at 1 kHz against 155 Ohm. A quiet V_r0 by capacitance needs a
+   follower with more loop gain at a low error-node impedance, a change of the level
+   block that waits for its own review.
 
 Swing current steered by a switch pair (withdrawn)
    A revision of the threshold circuit set V_sw = I_sw*R_eq with a DC current from the
