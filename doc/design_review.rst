@@ -190,8 +190,9 @@ cases by hand. Nothing was simulated in that review.
      - serious
      - Copies only at M4's V_SD, or the capacitor route.
      - Neither route is built. vr0_step of the threshold bench, whole run: 55.8 mV
-       (tt), 66.0 mV (ss_cold), 47.6 mV (ff_hot) against 3.4 mV, open. A capacitor
-       for 3.4 mV would be about 10 pF (design failures record, "V_r0 step at each
+       (tt), 66.0 mV (ss_cold), 47.6 mV (ff_hot) against 3.4 mV, open. 10 pF on V_r0
+       gave 42.3 mV and cost the follower all but 9.9 degrees of phase margin
+       (threshold and follower, sims at tt; design failures record, "V_r0 step at each
        edge").
    * - C3
      - sigma(A) under 0.5% is out of reach by area: pfet_01v8_lvt has A_VT of
