@@ -155,14 +155,19 @@ Trim target beyond code 63
 
 Trim law read from a running converter
    At the crossing of ss, -40 C and 1.62 V with nominal passives the trimlaw bench ran
-   past its 30 minute limit (crossings record). Cause: with the sensor at 5 uA the
-   converter has no stable operating point, so each operating point failed gmin and
-   source stepping and ngspice fell back to a transient operating point, a snapshot of
-   the running converter; at codes such as 30 and 32 it caught the bias loop off
-   regulation (sense 0.11 to 0.14 V instead of 0.2 V). Fix: the bench runs with the
-   sensor off, since the trim law is the DC current of the bias loop. Every code then
-   converges by gmin stepping, and at tt trim_step and trim_span are unchanged (0.592%,
-   18.3 and 18.9%, trimlaw, sim at tt).
+   past its 30 minute limit, and at ff with high passives it read a trim step of 0.621%
+   (crossings record). Cause: the bench simulated the whole converter, which has no
+   stable operating point while it runs, so operating points failed gmin and source
+   stepping and ngspice fell back to a transient operating point, a snapshot taken at an
+   arbitrary phase. At ss_cold_nom such snapshots caught the bias loop off regulation
+   (sense 0.11 to 0.14 V instead of 0.2 V); at ff_res_high they were off by up to
+   0.05 mV, and every step above 0.6% had such a code at one end. Turning the sensor off
+   was tried first and still left 8 fallbacks at ff_res_high and 3 at ff_hot. Fix: the
+   bench builds the top level from its blocks and holds the capacitor 0.1 V below V_r0,
+   as the follower bench does, so the circuit has one operating point. Every code then
+   converges without the fallback, in under 3 minutes a corner; trim_step is 0.592% at
+   tt and 0.594% at ff_hot as before, and 0.595% at ff_res_high (trimlaw, sims at tt
+   and ff_hot, crossing ff_res_high).
 
 Bias settling read on edge glitches
    The startup bench gave no value at any corner in the whole run: the PTAT source never
