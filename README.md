@@ -193,7 +193,10 @@ The core's area is 32,255 um² (whole run).
 `make crossings` runs the shortest bench of each block once, on one thread, at the four
 crossings of `signoff/crossings.toml`: ss at -40 C and 1.62 V, ff at 125 C and 1.62 V, and
 passives against transistors (ss with low R and C, ff with high R and C). It is not part
-of CI; it takes a few hours. `doc/crossings.rst` records what each run printed, misses too.
+of CI; on one thread it took 78 minutes (2026-12-25). `doc/crossings.rst` records what
+each run printed, misses too. Every row missed at a crossing is one that the whole run
+misses as well, so it stands in `signoff/pending` already; the function row comes to
+-15.9% at ff with high passives and +11.8% at ss with low passives, inside ±18%.
 
 ### Trimming
 
