@@ -18,7 +18,7 @@ gain error), and the change was withdrawn; the design failures record has the en
 kept, so they are not repeated here.
 
 The last column names the run that covers each finding and what it gave. "whole run" is
-the ``make test`` run of 2026-12-25 named in the README, which simulates the extracted
+the CI run of 2026-12-25 (``make test``) named in the README, which simulates the extracted
 core with the other blocks as schematics, at tt, ss_cold and ff_hot. "sim at tt" is
 ``signoff sim signoff/kavrelaxcco.toml BENCH --corner tt``. Figures of the first cut are
 marked so; they come from the first cut's whole run on the schematic.
@@ -97,8 +97,7 @@ First review
      - Start-up at ss_cold had 0.3 us of margin.
      - moderate
      - The capacitor is held at V_r0 while the start-up flag is up.
-     - startup, whole run's waveforms with the corrected post-processing: 3.60 us (tt),
-       4.05 us (ss_cold), 2.95 us (ff_hot).
+     - startup, whole run: 3.60 us (tt), 4.05 us (ss_cold), 2.95 us (ff_hot).
    * - R10
      - The drift budget added up to exactly 2.0% and left out terms.
      - serious

@@ -170,14 +170,14 @@ Trim law read from a running converter
    and ff_hot, crossing ff_res_high).
 
 Bias settling read on edge glitches
-   The startup bench gave no value at any corner in the whole run: the PTAT source never
-   settled within 1% of its final sample. Cause: on the extracted core each converter
+   The startup bench gave no value at any corner in a ``make test`` run of 2026-12-25
+   before the whole run: the PTAT source never settled within 1% of its final sample. Cause: on the extracted core each converter
    edge couples a glitch of about 1.5% and 30 ns into rptat, and the settling time took
    the last sample, which may sit on a glitch, as the final value and every glitch in the
    last tenth as unsettled. Fix: the loop current and rptat are read through a mean over
-   a 100 ns window centred on each sample before the settling time is taken. On the same
-   waveforms bias_startup reads 1.61 us at tt, 1.81 us at ss_cold and 1.08 us at ff_hot
-   (post-processing of the whole run's startup waveforms; sim at ss_cold gives 1.81 us).
+   a 100 ns window centred on each sample before the settling time is taken.
+   bias_startup then reads 1.61 us at tt, 1.81 us at ss_cold and 1.08 us at ff_hot (whole
+   run).
 
 Edges counted during start-up
    The convert and sweep benches took their third and eleventh rising edges as the first

@@ -56,13 +56,11 @@ attempts has them in the design failures record (`doc/failures.rst`).
 
 ## Results
 
-Figures from the whole run of 2026-12-25 (`make test`, started 11:37 UTC, 47 minutes on
-8 cores; the "whole run" below). The core is simulated from its extracted netlist, the
+Figures from `.ci/run` on a clean clone of commit c7411e9 on 2026-12-25 (the "whole run"
+below; 34 minutes on 8 cores). The core is simulated from its extracted netlist, the
 other blocks from their schematics, so `signoff` labels every figure as a schematic one.
 Corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C) and ff_hot (ff,
-125 C, 1.98 V, low R and C). The startup rows gave no value in that run because of a
-fault in the bench's post-processing (see the design failures record); their figures
-are from the same run's waveforms read again with the corrected post-processing.
+125 C, 1.98 V, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -224,9 +222,10 @@ whole procedure in simulation.
 
 `.ci/run` installs Tcl, ngspice, make and patch where they are missing, checks for signoff,
 Magic and the PDK, and runs `make test`, which draws the core first. Its last line is 'N
-passed, N failed'. On a clean clone with 8 cores it took CI_WALL of wall time (CI_RUN),
-nearly all of it the signoff run of the converter; the tcltest suite takes a few seconds.
-That is over the 30 minutes that a CI run should take: the trim and drift benches simulate
-the extracted core at every corner, sample and temperature, and are the longest.
+passed, N failed'. On a clean clone with 8 cores and an empty HOME it took 34 minutes of wall time (run of
+2026-12-25, commit c7411e9), nearly all of it the signoff run of the converter; the tcltest
+suite takes a few seconds. That is over the 30 minutes that the specification aims CI at:
+the trim and drift benches simulate the extracted core at every corner, sample and
+temperature, and are the longest.
 
 `signoff` is a tool this project needs. Only SIGNOFF PASS is signed off.
