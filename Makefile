@@ -47,7 +47,7 @@ signoff: cells layout
 	signoff run $(CONFIG)
 
 # The shortest bench of each block at the crossings of signoff/crossings.toml, one at a
-# time on one thread, outside CI; doc/crossings.rst records what they printed
+# time on one thread, outside CI; the crossings record (Crossings) gives what they printed
 CROSSING_BENCHES ?= threshold headroom follower loop trimlaw startup convert
 CROSSING_CORNERS ?= ss_cold_nom ff_hot_lowv ss_res_low ff_res_high
 

@@ -17,8 +17,9 @@ and a V_r0 follower with a common-gate error amplifier. The core is drawn, passe
 LVS, and every bench of the converter simulates its extracted netlist; bias, level,
 tap_selector, input_mirror and output_buffer are not drawn yet and are simulated from
 their schematics. Twelve rows of the specification and of the project's own are still
-missed, and the rows of the Verilog-A model are not built; each is listed in `signoff/pending` with its best figure, and each that had three
-attempts has them in the design failures record (`doc/failures.rst`).
+missed, and the rows of the Verilog-A model are not built. Each is listed in
+`signoff/pending` with its best figure, and each that had three attempts has them in the
+project's design failures record (Design failures, section Open).
 
 ## Block diagram
 
@@ -106,7 +107,7 @@ mismatch samples trim to within 0.66%. What is left is the spread of the switchi
 over temperature and process (3 to 32 ns), which sets the nonlinearity and duty cycle at
 ff_hot and the drift at ss_cold; the headroom at code 0 at ss_cold; and the V_r0 follower,
 whose impedance above its crossover lets V_r0 step by tens of mV. The design failures
-record has the causes and attempts, and `doc/design_review.rst` gives the review findings
+record has the causes and attempts, and the design review (Design review) gives the findings
 with the run that covers each. The planted circuit fault missing_cap_plate is a listed
 miss: with three capacitor plates instead of four the untrimmed gain error at tt moves to
 +13.7%, inside the ±18% of function_typical, because the delay and R_s terms do not scale
@@ -191,8 +192,9 @@ The core's area is 32,255 um² (whole run).
 `make crossings` runs the shortest bench of each block once, on one thread, at the four
 crossings of `signoff/crossings.toml`: ss at -40 C and 1.62 V, ff at 125 C and 1.62 V, and
 passives against transistors (ss with low R and C, ff with high R and C). It is not part
-of CI; on one thread it took 78 minutes (2026-12-25). `doc/crossings.rst` records what
-each run printed, misses too. Every row missed at a crossing is one that the whole run
+of CI. Its first run took 78 minutes on one thread (2026-12-25), 43 of them in two
+trim-law runs that ran long before that bench was corrected. The crossings record
+(Crossings) gives what each run printed, misses too. Every row missed at a crossing is one that the whole run
 misses as well, so it stands in `signoff/pending` already; the function row comes to
 -15.9% at ff with high passives and +11.8% at ss with low passives, inside ±18%.
 
