@@ -7,7 +7,7 @@ CONFIG := signoff/kavrelaxcco.toml
 CONFIGS := $(CONFIG) signoff/core.toml
 GENERATED := cells/resistor_array.spice cells/tap_selector.spice
 
-.PHONY: all cells layout picture run test unit signoff pending crossings clean
+.PHONY: all cells layout model picture run test unit signoff pending crossings clean
 
 all: cells
 
@@ -17,6 +17,13 @@ cells: build/cells/resistor_array.spice
 build/cells/resistor_array.spice: tools/gen_core_arrays.tcl
 	mkdir -p build/cells
 	$(TCLSH) tools/gen_core_arrays.tcl build/cells
+
+# Compile the Verilog-A model for ngspice
+model: build/model/kavrelaxcco.osdi
+
+build/model/kavrelaxcco.osdi: model/kavrelaxcco.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # Draw the core with Magic in batch
 layout: build/layout/core.gds
@@ -43,7 +50,7 @@ run:
 unit:
 	$(TCLSH) tests/all.tcl
 
-signoff: cells layout
+signoff: cells layout model
 	signoff run $(CONFIG)
 
 # The shortest bench of each block at the crossings of signoff/crossings.toml, one at a
@@ -60,11 +67,40 @@ crossings: cells layout
 	        || { echo "crossings: $$bench at $$corner missed a row or failed to run, see its log"; status=1; }; \
 	done; done; exit $$status
 
+# Model sweeps at the three corners, each with the parameters that the model bench draws
+# from the block benches at that corner. With make -j 2, two corners of the model bench run at once.
+SWEEP_CORNERS := tt ss_cold ff_hot
+SWEEP_SOURCES := model/kavrelaxcco.va benches/threshold.sp benches/mirror.sp benches/delay.sp \
+	benches/model.tcl $(wildcard benches/lib/*.tcl) $(wildcard cells/*.spice) layout/core.tcl \
+	meas/measure.tcl trim/trim.tcl $(CONFIG) signoff/kavrelaxcco.limits.toml
+
+.PHONY: linearity trimsweep
+
+linearity trimsweep: %: tools/model_sweep.tcl tools/%.gp $(SWEEP_CORNERS:%=build/sweeps/params-%/done)
+	$(TCLSH) tools/model_sweep.tcl $@
+
+# A missed row leaves a usable card, but a run that printed no figures does not
+build/sweeps/params-%/done: build/model/kavrelaxcco.osdi build/layout/core.gds $(SWEEP_SOURCES)
+	mkdir -p build/sweeps
+	rm -f $@
+	@echo "sweeps: model bench at $*"
+	@log=build/sweeps/params-$*.log; \
+	signoff sim $(CONFIG) model --corner $* -j 1 --out build/sweeps/params-$* > $$log 2>&1; status=$$?; \
+	grep -E '^(model|row) ' $$log; \
+	if ! grep -qE '^model $*: [A-Za-z_][A-Za-z_0-9]*=[-+.0-9]' $$log; then \
+	    tail -n 20 $$log; echo "sweeps: the model bench failed at $* (exit $$status), see $$log"; exit 1; \
+	fi; \
+	if [ $$status -ne 0 ]; then \
+	    echo "sweeps: the model bench missed a row at $* (exit $$status) but printed its figures, so its card is used"; \
+	fi; \
+	test -s build/sweeps/params-$*/spec/model/$*/model.spice || { echo "sweeps: no model card at $*"; exit 1; }
+	touch $@
+
 pending:
 	@echo "Pending items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
-test: cells layout
+test: cells layout model
 	@passed=0; failed=0; \
 	echo "test: unit tests"; \
 	if $(TCLSH) tests/all.tcl | tee build/unit.log; then :; fi; \

@@ -219,3 +219,110 @@ cases by hand. Nothing was simulated in that review.
        0.098 V, open. At the slow-and-cold crossing with nominal passives (headroom,
        ss_cold_nom, see the crossings record): M2 0.160 V, M4 0.161 V, cascode
        0.093 V.
+
+Model and its block benches
+---------------------------
+
+The Verilog-A model, the two block benches that feed it (mirror and delay), the model
+bench, the long sweeps and the second planted circuit fault changed the plan's section on
+the model. A reviewer who had no part in them read that section with the specification and
+the locked limits only, and worked these cases by hand and with a short script of the
+model's equations. Nothing of the project was simulated in that review. The runs in the
+last column came afterwards. "patched copy" is a copy of the project with the fault's patch
+applied, run with ``signoff sim`` at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The fault tail_units (four of the 22 tail half-units left out) lowers V_HYST by
+       less than a third, so with a switching delay of 9 to 17 ns at tt the faulted gain
+       error could fall back inside the ±18% of function_typical.
+     - serious
+     - Measured rather than estimated. Eight units left out gave +35.9% at tt, but the
+       model bench could not run under it, because the R_s step then exceeds V_HYST at
+       10 uA and the delay bench finds no crossing. Four units stay.
+     - convert on a patched copy: +19.6% against 18%, caught. faults:tail_units in the
+       whole run.
+   * - M2
+     - The fault moves no judged figure of the model: model_agreement is a ratio and
+       tracks the fault, and model_nonlinearity is a stretch row.
+     - serious
+     - The model bench prints the model's untrimmed gain (model.gain_error_pct) beside
+       its parameters, so the fault's effect on the model is on record. The row that
+       fails is function_typical.
+     - model, sim at tt, and on a patched copy: V_HYST 0.267 to 0.189 V, model
+       f(5 uA) 3.42 to 4.38 MHz, model.gain_error_pct -0.65% to +14.8%, while
+       model_agreement stays at +0.45% and +0.35%.
+   * - M3
+     - V_od's temperature slope moves V_HYST from -40 to 125 C by far more than the
+       ±2% of the drift row.
+     - serious, outside this change
+     - None in this change. The drift and function rows judge it.
+     - drift and function in the whole run (README results).
+   * - M4
+     - A switching delay of up to 32 ns gives a nonlinearity of 3 to 4% of full scale.
+     - serious, outside this change
+     - None in this change. The row stays pending with its three attempts.
+     - nonlinearity in the whole run; model_nonlinearity follows it at each corner.
+   * - M5
+     - The delay bench turns the plate at the threshold bench's delay t_x, not at the
+       fitted t_d, so before the reversal its sensed ramp differs from the converter's.
+     - minor
+     - Checked and kept. The converter's plate turns where its current passes zero,
+       which the t_x levels follow (1.0441 and 0.7451 V against 1.0454 and 0.7424 V in
+       the converter at 5 uA, tt); levels from t_d would sit at 1.0568 and 0.7355 V.
+     - delay bench at tt with levels from t_d: t_d moved by at most 0.33 ns, and the
+       discharging ratio at 10 uA by 1.9%.
+   * - M6
+     - The agreement is judged only at 5 uA, an interpolation node, so errors of the
+       interpolation over the current are not seen.
+     - minor
+     - None in CI. The model's nonlinearity is printed beside the transistors'.
+     - model_nonlinearity against nonlinearity in the whole run (README results).
+   * - M7
+     - The code sweep keeps the delays and currents of code 32, while the threshold
+       current changes by +23% and -16% at the ends of the code range.
+     - minor
+     - None; the datasheet says so beside the sweep.
+     - Open.
+   * - M8
+     - The capacitance triangle above the centre can push the sensed ramp past the upper
+       threshold and flip the state, and C would then read about 12 pF.
+     - minor
+     - The triangle runs 0.1 V below the centre, and the bench fails when the charging
+       current moves by more than 1% across it.
+     - mirror bench inside model, sim at tt: state_change_pct -0.016%.
+   * - M9
+     - The model's input pin sits at 0 V while the mirror's input sits near 0.7 V, so a
+       source impedance takes a different share of the current.
+     - minor
+     - The pin sits at the mirror's input voltage at 5 uA (V_IN), and the currents are
+       referred to the current into the pin.
+     - model, sim at tt: V_IN 0.698 V.
+   * - M10
+     - A measure that finds fewer edges can pass silently, and a swap of the charging
+       and discharging pairs of parameters leaves the period unchanged.
+     - minor
+     - Every frequency needs rise 9 of its window or the bench fails. The swap is not
+       caught, because the duty cycle is not compared.
+     - tests/model.test (deck and card cases); the swap is open.
+   * - M11
+     - V_HYST(k) is negative for a reference below about 50 mV, and the hold of the
+       capacitor during the supply ramp leaks at 1.62 V.
+     - minor
+     - V(vref)/V_REF is held within 0.5 to 1.5, V_HYST has a floor of a quarter of its
+       code-32 value, and the hold switches over 0.02 V.
+     - model at ss_cold (1.62 V) in the whole run.
+   * - M12
+     - One code moves the gain by about 0.9%, more than the 0.59% step of R_bias, which
+       uses half a step of the trimmed-gain window.
+     - minor
+     - The error budget in the datasheet carries the quantization.
+     - trimsweep record, and trimmed_gain in the whole run.

@@ -148,6 +148,42 @@ missing_cap_plate is a listed miss
 Fixed
 -----
 
+Model delay read where V_r crosses V_mid
+   The first model took its one-way delays from the threshold bench, where the steering
+   pair carries no current and the delay is counted to V_r crossing V_mid, and its
+   capacitor currents from the plate held at the centre of the thresholds. It ran 8.8%
+   fast at 5 uA and tt. Cause: in the converter the steering current completes its
+   reversal several ns after V_r crosses V_mid, and the R_s step slows the passage once
+   the steering pair carries current. A fit to the plate of the running converter at
+   5 uA and tt put the equivalent sharp switch 25.7 and 31.2 ns after the sensed
+   crossings, where the threshold bench gives 20.5 and 26.2 ns. Attempts, each at 5 uA
+   and code 32 at tt on the extracted netlists of the whole run of commit c7411e9:
+
+   1. Delays from the threshold bench and currents from the held plate: +8.8%.
+   2. A delay bench with the steering pair loaded and the plate ramped on past each
+      threshold, fitted by charge: +1.6% with the held currents and +0.99% with the
+      currents of the ramp. The ramp carried the plate 0.3 V beyond the range where the
+      converter runs, which raised the charging current by 1.5%.
+   3. The plate driven along the triangle that the converter follows, turning at the
+      threshold bench's delay, with the currents fitted over the second half of each
+      half period: +1.55% with one lag stage. The model's lag had not finished within
+      the half period (y at 0.98 at the next threshold), and its state sat 2% beyond
+      its branch (see "Model state off its branch").
+
+   Fix: the delay bench of attempt 3, a lag of two stages of t_d/2 each, and the model
+   run with a 0.1 ns step. model_agreement is +0.45% at tt, +0.63% at ss_cold and +0.49%
+   at ff_hot (model, sims at each corner).
+
+Model state off its branch
+   With a regenerative stage of 1 ps and ngspice's default tolerances, the model's state
+   settled up to 3% away from ±1 after each flip, and its frequency at 5 uA moved by 0.5%
+   between runs that differed only in the time step (0.5 to 1 ns) or in reltol. Cause:
+   the stage is stiff against the time step, so Newton stopped on a point off the tanh
+   curve, and the flip is located only to one time step. Fix: the lag and the output
+   follow tanh(G (x - u)), which is bounded by one, and the model decks run with a
+   0.1 ns maximum step. At tt the frequency is then within 0.02% of a run with reltol
+   1e-6 and a 0.2 ns step (model deck at 5 uA).
+
 Trim target beyond code 63
    The first cut needed code 76 at tt and 105 at ss_cold. Cause: the switching delay
    took about 15% of the gain at code 32. Fix: R_s and R_eq of 11 units centre code 32.

@@ -9,8 +9,10 @@ namespace eval bench {
 
     # Deck settings
     variable startup 6e-6
-    variable slowest 0.7
-    variable periods 12
+    variable settle 1e-6
+    variable edge 10e-9
+    variable slowest 0.8
+    variable periods 10
     variable max_step 2e-9
     variable run_limit 20
 }
@@ -113,19 +115,50 @@ proc bench::retarget {header file temperature vdd} {
     return $path
 }
 
-# Write one deck for a code and its currents
+# Write one deck that steps through the currents of a code in one run, and return the
+# window of each current as {from until}
 proc bench::deck {path title header vdd code currents} {
     variable root
     variable startup
+    variable settle
+    variable edge
     variable slowest
     variable periods
     variable max_step
     set code [::trim::code $code]
+    if {![llength $currents]} {
+        error "no currents were given for $path"
+    }
+    foreach current $currents {
+        if {![::measure::finite $current] || $current <= 0} {
+            error "current '$current' must be a positive finite number"
+        }
+    }
     set top [file join $root cells kavrelaxcco.spice]
     if {![file exists $top]} {
         error "the top level $top is missing"
     }
     set level [expr {$vdd / 2.0}]
+
+    # The first current is counted after the start-up allowance, and each later one after the
+    # settling allowance from the end of its step. Each lasts ten periods of a part 20% slow:
+    # up to one to reach its first rising edge, then the nine from rise 1 to rise 9. Times
+    # are rounded once, so the deck and the windows hold the same numbers.
+    set points [list 0 [format %g [lindex $currents 0]]]
+    set windows {}
+    set from $startup
+    set index 0
+    foreach current $currents {
+        if {$index > 0} {
+            set step [lindex $windows end end]
+            set from [format %.6g [expr {$step + $edge + $settle}]]
+            lappend points $step [format %g [lindex $currents $index-1]] \
+                [format %.6g [expr {$step + $edge}]] [format %g $current]
+        }
+        set until [format %.6g [expr {$from + $periods / ($slowest * $::trim::target * $current)}]]
+        lappend windows [list $from $until]
+        incr index
+    }
 
     set lines [list "* $title" \
         ".include \"[file normalize $header]\"" \
@@ -136,7 +169,7 @@ proc bench::deck {path title header vdd code currents} {
         "vsup vdd 0 pwl(0 0 1u {vdd})" \
         "" \
         "* sensor" \
-        "isens 0 iin dc [format %g [lindex $currents 0]]" \
+        "isens 0 iin pwl([join $points])" \
         "rsens iin 0 100meg" \
         "csens iin 0 2p" \
         "" \
@@ -162,21 +195,19 @@ proc bench::deck {path title header vdd code currents} {
         "set num_threads=1" \
         "save v(out)"
 
-    # Count edges after the start-up allowance, and stop after twelve periods of a part 30% slow
+    # One run; rise 1 to rise 9 of each current are counted from its own td
+    lappend lines [format "tran %g %s 0 %g" [expr {$max_step / 2}] [lindex $windows end end] $max_step]
     set index 0
-    foreach current $currents {
-        set stop [expr {$startup + $periods / ($slowest * $::trim::target * $current)}]
-        if {$index > 0} {
-            lappend lines "alter isens dc = [format %g $current]"
-        }
+    foreach window $windows {
+        set from [lindex $window 0]
         lappend lines \
-            [format "tran %g %.4g 0 %g" [expr {$max_step / 2}] $stop $max_step] \
-            [format "meas tran t1_%d when v(out)=%g rise=1 td=%g" $index $level $startup] \
-            [format "meas tran t2_%d when v(out)=%g rise=9 td=%g" $index $level $startup]
+            [format "meas tran t1_%d when v(out)=%g rise=1 td=%s" $index $level $from] \
+            [format "meas tran t2_%d when v(out)=%g rise=9 td=%s" $index $level $from]
         incr index
     }
     lappend lines ".endc" ".end" ""
     write_text $path [join $lines \n]
+    return $windows
 }
 
 # Lines that make a run worthless
@@ -199,7 +230,7 @@ proc bench::frequencies {label header vdd code currents} {
         error "more than $run_limit simulations were asked for"
     }
     set base [file join [setting DIR] $label]
-    deck $base.sp "kavrelaxcco $label, code $code" $header $vdd $code $currents
+    set windows [deck $base.sp "kavrelaxcco $label, code $code" $header $vdd $code $currents]
 
     # Keep the streams apart, since a message on stderr can split a printed number.
     set started [clock milliseconds]
@@ -213,7 +244,17 @@ proc bench::frequencies {label header vdd code currents} {
         error "ngspice reported '[lindex $faults 0]' in $base.sp; see $base.log and $base.err"
     }
 
-    # Turn the crossings into frequencies
+    set result [crossings $output $currents $windows $base.log]
+    say [format "%s: code %d, %s, %.1f s" $label $code [describe $currents $result] \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return $result
+}
+
+# Turn the crossings of each current into its frequency
+proc bench::crossings {output currents windows log} {
+    if {[llength $windows] != [llength $currents]} {
+        error "[llength $currents] currents but [llength $windows] windows for $log"
+    }
     set names {}
     for {set index 0} {$index < [llength $currents]} {incr index} {
         lappend names t1_$index t2_$index
@@ -221,17 +262,22 @@ proc bench::frequencies {label header vdd code currents} {
     set values [::measure::figures $output $names]
     set result {}
     set index 0
-    foreach current $currents {
+    foreach current $currents window $windows {
+        lassign $window from until
         set first [dict get $values t1_$index]
         set last [dict get $values t2_$index]
         if {$last <= $first} {
-            error "crossings out of order at [format %g $current] A in $base.log"
+            error "crossings out of order at [format %g $current] A in $log"
+        }
+
+        # A crossing outside the window belongs to the start-up, the step or the next current.
+        if {$first < $from || $last > $until} {
+            error [format "crossings at %g A run from %g to %g s, outside their window %g to %g s in %s" \
+                $current $first $last $from $until $log]
         }
         lappend result [expr {8.0 / ($last - $first)}]
         incr index
     }
-    say [format "%s: code %d, %s, %.1f s" $label $code [describe $currents $result] \
-        [expr {([clock milliseconds] - $started) / 1000.0}]]
     return $result
 }
 
