@@ -79,9 +79,14 @@ test crossings-1.2 {a rise 9 after the step fails} -body {
 } -returnCodes error -match glob -result {crossings at 2e-06 A run from *, outside their window 6e-06 to 1.6e-05 s in run.log}
 
 test crossings-1.3 {a rise 1 before the end of the settling allowance fails} -body {
-    set output [printed {t1_0 6.5e-06 t2_0 1.19e-05 t1_1 1.69e-05 t2_1 1.9e-05}]
+    set output [printed {t1_0 6.5e-06 t2_0 1.19e-05 t1_1 1.65e-05 t2_1 1.9e-05}]
     bench::crossings $output {2e-6 8e-6} $::windows run.log
 } -returnCodes error -match glob -result {crossings at 8e-06 A run from *outside their window*}
+
+test crossings-1.7 {a rise 1 that ngspice places 5 ns before td counts} -body {
+    set output [printed {t1_0 5.99929e-06 t2_0 1.19e-05 t1_1 1.700498e-05 t2_1 1.847901e-05}]
+    lmap frequency [bench::crossings $output {2e-6 8e-6} $::windows run.log] {format %.6g $frequency}
+} -result {1.35577e+06 5.4273e+06}
 
 test crossings-1.4 {crossings out of order fail} -body {
     set output [printed {t1_0 6.5e-06 t2_0 1.19e-05 t1_1 2.0e-05 t2_1 1.85e-05}]

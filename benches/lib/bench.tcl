@@ -271,7 +271,9 @@ proc bench::crossings {output currents windows log} {
         }
 
         # A crossing outside the window belongs to the start-up, the step or the next current.
-        if {$first < $from || $last > $until} {
+        # ngspice can place a rise that straddles td a few ns before it, so the window opens
+        # 0.1 us early here, still 0.9 us after the step.
+        if {$first < $from - 0.1e-6 || $last > $until} {
             error [format "crossings at %g A run from %g to %g s, outside their window %g to %g s in %s" \
                 $current $first $last $from $until $log]
         }
