@@ -5,6 +5,11 @@ TCLSH ?= tclsh
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/kavrelaxcco.toml
 CONFIGS := $(CONFIG) signoff/core.toml
+SIGNOFF ?= signoff
+
+# The core's run needs a few cores for two minutes, so it runs beside the converter's run,
+# whose last minutes leave most cores idle
+BESIDE := signoff/core.toml
 GENERATED := cells/resistor_array.spice cells/tap_selector.spice
 
 .PHONY: all cells layout model picture run test unit signoff pending crossings clean
@@ -108,15 +113,20 @@ test: cells layout model
 	if [[ "$$line" =~ ^([0-9]+)\ passed,\ ([0-9]+)\ failed$$ ]]; then \
 	    passed=$${BASH_REMATCH[1]}; failed=$${BASH_REMATCH[2]}; \
 	else echo "test: unit summary missing"; failed=$$((failed + 1)); fi; \
+	pids=""; \
+	for config in $(BESIDE); do \
+	    echo "test: signoff run $$config, beside the converter's run; its log follows that one"; \
+	    $(SIGNOFF) run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "test: signoff run $(CONFIG)"; \
+	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff_$$(basename $(CONFIG) .toml).log; \
+	for pid in $$pids; do wait $$pid || true; done; \
+	for config in $(BESIDE); do cat build/signoff_$$(basename $$config .toml).log; done; \
 	for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    echo "test: signoff run $$config"; \
-	    if signoff run $$config 2>&1 | tee build/signoff_$$name.log; then \
-	        case "$$(tail -n 1 build/signoff_$$name.log)" in \
-	            "SIGNOFF PASS"*|"SIGNOFF OPEN"*) passed=$$((passed + 1));; \
-	            *) failed=$$((failed + 1));; \
-	        esac; \
-	    else failed=$$((failed + 1)); fi; \
+	    case "$$(tail -n 1 build/signoff_$$(basename $$config .toml).log)" in \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) passed=$$((passed + 1));; \
+	        *) echo "test: $$config was not signed off or did not finish"; failed=$$((failed + 1));; \
+	    esac; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	echo "$$passed passed, $$failed failed"; \
