@@ -52,7 +52,7 @@ First review
      - V_HYST near 0.38 V at code 32, set by unit counts.
      - convert, whole run: -0.57% (tt), +0.74% (ss_cold) and -8.67% (ff_hot)
        untrimmed. trim, whole run: codes 32, 36 and 28. trimmed_gain_mismatch, whole
-       run: 29 of 30 samples trim; sample 5 at ss_cold needs code 64.8, open.
+       run: 29 of 30 samples trim; sample 5 at ss_cold needs code 65.2, open.
    * - R3
      - V_r ran into the supply at 125 C and 1.62 V, because V_r0 sat at vdd/2.
      - serious
@@ -73,9 +73,9 @@ First review
      - The procedure refits the law from a second measurement and checks the neighbour
        across the target. The sensor shunt is 100 MOhm. Ratios f(8)/f(2) outside (1, 4)
        are refused.
-     - tcltest suite (trim.test): passing. trimmed_gain, whole run: -0.26%, -0.05% and
-       -0.20%. trimmed_gain_mismatch, whole run: the 29 trimmed samples lie within
-       -0.66% to +0.30%.
+     - tcltest suite (trim.test): passing. trimmed_gain, whole run: -0.21%, -0.12% and
+       -0.07%. trimmed_gain_mismatch, whole run: the 29 trimmed samples lie within
+       -0.34% to +0.38%.
    * - R6
      - Switches in the R_bias current path broke the step and span limits at ff_hot.
      - serious

@@ -90,7 +90,7 @@ Mirror gain spread with mismatch
       pair, so that A leaves the swing: withdrawn for headroom before its mismatch was
       measured (see below).
    3. M3/M4 of 8 um by 1 um: 4.19%. In the whole run the trim finds a code for 29 of
-      the 30 samples; sample 5 at ss_cold needs code 64.8.
+      the 30 samples; sample 5 at ss_cold needs code 65.2.
 
 Headroom at code 0, ss_cold, 1.62 V
    At code 0 the swing is 23% above that of code 32, and at -40 C and 1.62 V the stack
@@ -148,6 +148,15 @@ missing_cap_plate is a listed miss
 Fixed
 -----
 
+Rise placed before its window
+   The first whole run after the trim and drift decks were changed to step the sensor
+   current within one transient (commit 2228388) lost six trim and drift runs. ngspice
+   placed the first counted rise of a window up to 5 ns before its td (1.7005e-5 s for a
+   td of 1.701e-5 s), and the bench's check that every counted rise lies inside its window
+   refused it. Cause: a rise that straddles td is interpolated back to where it crosses.
+   Fix: the check opens each window 0.1 us early, still 0.9 us after the current step, and
+   the measures keep their td (tests/bench.test, case crossings-1.7).
+
 Model delay read where V_r crosses V_mid
    The first model took its one-way delays from the threshold bench, where the steering
    pair carries no current and the delay is counted to V_r crossing V_mid, and its
@@ -171,8 +180,8 @@ Model delay read where V_r crosses V_mid
       its branch (see "Model state off its branch").
 
    Fix: the delay bench of attempt 3, a lag of two stages of t_d/2 each, and the model
-   run with a 0.1 ns step. model_agreement is +0.45% at tt, +0.63% at ss_cold and +0.49%
-   at ff_hot (model, sims at each corner).
+   run with a 0.1 ns step. model_agreement is +0.45% at tt, +0.57% at ss_cold and +0.46%
+   at ff_hot (model, whole run).
 
 Model state off its branch
    With a regenerative stage of 1 ps and ngspice's default tolerances, the model's state

@@ -16,10 +16,17 @@ units so that code 32 sits between the slow and fast corners, no PTAT share in t
 and a V_r0 follower with a common-gate error amplifier. The core is drawn, passes DRC and
 LVS, and every bench of the converter simulates its extracted netlist; bias, level,
 tap_selector, input_mirror and output_buffer are not drawn yet and are simulated from
-their schematics. Twelve rows of the specification and of the project's own are still
-missed, and the rows of the Verilog-A model are not built. Each is listed in
-`signoff/pending` with its best figure, and each that had three attempts has them in the
-project's design failures record (Design failures, section Open).
+their schematics. A Verilog-A model (`model/kavrelaxcco.va`) takes its parameters from
+block benches at each corner and agrees with the transistors on the gain at 5 uA; it
+carries the long linearity and trim-code sweeps. Twelve rows of the specification and of
+the project's own are still missed. Each is listed in `signoff/pending` with its best
+figure, and each that had three attempts has them in the project's design failures record
+(Design failures, section Open). The converter has no logic, so there is no logic bench
+and no OpenROAD flow.
+
+The datasheet (`doc/datasheet.rst`) is the user guide: pins, operating conditions, the
+trim procedure with a worked example, results at each corner, the error budget, the model
+and the area.
 
 ## Block diagram
 
@@ -57,9 +64,11 @@ project's design failures record (Design failures, section Open).
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit c7411e9 on 2026-12-25 (the "whole run"
-below; 34 minutes on 8 cores). The core is simulated from its extracted netlist, the
-other blocks from their schematics, so `signoff` labels every figure as a schematic one.
+Figures from `.ci/run` on a clean clone of commit 9f94dde on 2026-12-25 (the "whole run"
+below; 28 min 30 s on 8 cores). The core is simulated from its extracted netlist, the other
+blocks from their schematics, so `signoff` labels every figure as a schematic one. The
+model rows compare the Verilog-A model, with parameters from block benches of the same
+run, against those transistors.
 Corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C) and ff_hot (ff,
 125 C, 1.98 V, low R and C).
 
@@ -67,8 +76,8 @@ Corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C) and ff_hot 
 |---|---|---|---|---|---|
 | function_typical, untrimmed gain error at code 32 | ±18% | -0.57% | | | met |
 | function, the same at every corner | ±18% | -0.57% | +0.74% | -8.67% | met |
-| trimmed_gain, code found by the trim | ±0.75% | -0.26% (code 32) | -0.05% (code 36) | -0.20% (code 28) | met |
-| trimmed_gain_mismatch, 10 samples a corner | ±0.75% | 10 trimmed, -0.25 to +0.28% | 9 trimmed, -0.66 to +0.30%; sample 5 needs code 64.8 | 10 trimmed, -0.27 to +0.24% | missed |
+| trimmed_gain, code found by the trim | ±0.75% | -0.21% (code 32) | -0.12% (code 36) | -0.07% (code 28) | met |
+| trimmed_gain_mismatch, 10 samples a corner | ±0.75% | 10 trimmed, -0.34 to +0.09% | 9 trimmed, -0.28 to +0.38%; sample 5 needs code 65.2 | 10 trimmed, -0.20 to +0.22% | missed |
 | drift, -40 and 125 C, 1.62 and 1.98 V | ±2% | -1.09 to +0.71% | -1.34 to +2.97% | -1.93 to -0.58% | missed at ss_cold, 125 C |
 | nonlinearity | ≤ 1.5% | 1.17% | 0.41% | 3.08% | missed at ff_hot |
 | duty_cycle, 1 and 10 uA | 45 to 55% | 48.4, 45.8% | 49.9, 48.5% | 46.1, 43.3% | missed at ff_hot |
@@ -78,9 +87,9 @@ Corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C) and ff_hot 
 | supply_current at 10 uA, less I_C | ≤ 60 uA | 52.7 uA | | | met |
 | trim_step | ≤ 0.6% | 0.592% | 0.593% | 0.594% | met |
 | trim_span, below and above | ≥ 18% | 18.9, 18.3% | 18.9, 18.3% | 18.9, 18.4% | met |
-| model_agreement | ±1% | | | | not built |
+| model_agreement, model against transistors at 5 uA, code 32 | ±1% | +0.45% | +0.57% | +0.46% | met |
 | jitter (stretch, estimate from .noise) | ≤ 500 ppm | 6,236 | 6,584 | 5,992 | missed |
-| model_nonlinearity (stretch) | ≤ 0.75% | | | | not built |
+| model_nonlinearity (stretch), model at the five currents | ≤ 0.75% | 1.25% | 0.60% | 3.23% | missed at tt and ff_hot |
 
 The project adds rows of its own on the threshold circuit, the V_r0 follower and the
 threshold bench. The headroom rows are taken at code 0 and code 63, at the corner's supply
@@ -103,21 +112,29 @@ and at 1.62 V, and give the least.
 | fold_tail_headroom, V_DS of the tail at the lower fold | ≥ 0.15 V | 0.192 V | 0.174 V | 0.219 V | met |
 
 Code 32 now lies between the slow and fast corners (codes 32, 36 and 28), and 29 of the 30
-mismatch samples trim to within 0.66%. What is left is the spread of the switching delay
+mismatch samples trim to within 0.38%. The model agrees with the transistors to within
+0.6% at every corner. What is left is the spread of the switching delay
 over temperature and process (3 to 32 ns), which sets the nonlinearity and duty cycle at
 ff_hot and the drift at ss_cold; the headroom at code 0 at ss_cold; and the V_r0 follower,
 whose impedance above its crossover lets V_r0 step by tens of mV. The design failures
 record has the causes and attempts, and the design review (Design review) gives the findings
-with the run that covers each. The planted circuit fault missing_cap_plate is a listed
-miss: with three capacitor plates instead of four the untrimmed gain error at tt moves to
-+13.7%, inside the ±18% of function_typical, because the delay and R_s terms do not scale
-with the capacitor.
+with the run that covers each.
+
+Three circuit faults are planted, each a patch that the run applies to a copy. Two are
+caught: input_mirror_length (the input mirror's output device at half length) and
+tail_units (four of the 22 repeated tail half-units left out, so V_HYST falls by 29%),
+which both fail function_typical. tail_units also moves the model, whose V_HYST comes
+from the threshold bench: on a patched copy at tt the model's untrimmed gain error goes
+from -0.65% to +14.8% while its agreement with the transistors stays at +0.35%. The
+third, missing_cap_plate, is a listed miss: with three capacitor plates instead of four
+the untrimmed gain error at tt moves to +13.7%, inside the ±18% of function_typical,
+because the delay and R_s terms do not scale with the capacitor.
 
 ## Using it
 
-You need ngspice 45, tclsh 8.6 with tcltest, the sky130A PDK under `PDK_ROOT` (default
-`/opt/pdk`), GNU make and the `signoff` command, which judges every row of the
-specification. Set up and check the converter with two commands:
+You need ngspice 45, tclsh 8.6 with tcltest, OpenVAF, Magic, the sky130A PDK under
+`PDK_ROOT` (default `/opt/pdk`), GNU make and the `signoff` command, which judges every row
+of the specification. Set up and check the converter with two commands:
 
 ```
 make run     # simulates the converter at tt and prints frequency against current
@@ -126,6 +143,24 @@ make test    # runs the tcltest suite and the signoff runs of the converter and 
 
 `make test` is the command that CI calls (`.ci/run`). To work on one bench at one corner,
 run for example `signoff sim signoff/kavrelaxcco.toml sweep --corner tt`.
+
+### Model and long sweeps
+
+`make model` compiles the Verilog-A model with OpenVAF into `build/model/kavrelaxcco.osdi`.
+The model bench (`benches/model.tcl`, run by `signoff sim signoff/kavrelaxcco.toml model
+--corner tt`) runs the threshold, mirror and delay benches at the corner, writes the
+model card `model.spice` into its run folder, and compares the model with the transistors
+at 5 uA. Two make targets outside CI run the model over the long sweeps at tt, ss_cold and
+ff_hot, each with the card of a model bench run at that corner made by the same
+invocation:
+
+```
+make -j 2 linearity    # code 32, 1 to 10 uA in 0.25 uA steps: doc/results/linearity.csv and .png
+make -j 2 trimsweep    # all 64 codes at 2 and 8 uA: doc/results/trimsweep.csv and .png
+```
+
+Each took 7 to 11 minutes with two model bench runs at once (2026-12-25). gnuplot draws the plots
+(Debian's gnuplot-nox); CI does not run these targets and does not install it.
 
 ### Drawing the core
 
@@ -215,19 +250,24 @@ whole procedure in simulation.
 | cells | one SPICE subcircuit a file; resistor_array and tap_selector are written by tools/gen_core_arrays.tcl |
 | benches | ngspice decks, Tcl command benches and their post-processing scripts |
 | meas, trim | frequency, duty, best-fit and trim-law measurements, and the trim procedure |
+| model | the Verilog-A model of the converter |
+| tools | generators of the regular netlists, the model sweeps and their plots, the layout picture and the area estimate |
 | tests | tcltest suite, its cases, and the planted faults |
 | signoff | the configuration, the locked limits and the pending list |
 | layout | the Magic script that draws the core |
-| doc | design review, design failures and the layout picture |
+| doc | datasheet, design review, design failures, crossings, the layout picture, and the sweep results in doc/results |
 
 ## CI
 
 `.ci/run` installs Tcl, ngspice, make and patch where they are missing, checks for signoff,
-Magic and the PDK, and runs `make test`, which draws the core first. Its last line is 'N
-passed, N failed'. On a clean clone with 8 cores and an empty HOME it took 34 minutes of wall time (run of
-2026-12-25, commit c7411e9), nearly all of it the signoff run of the converter; the tcltest
-suite takes a few seconds. That is over the 30 minutes that the specification aims CI at:
-the trim and drift benches simulate the extracted core at every corner, sample and
-temperature, and are the longest.
+Magic, OpenVAF and the PDK, and runs `make test`, which draws the core and compiles the
+model first. `make test` runs the tcltest suite, then the sign-off of the converter with
+that of the core beside it, and its last line is 'N passed, N failed'. On a clean clone
+with 8 cores and an empty HOME it took 28 minutes 30 seconds of wall time (run of 2026-12-25, commit
+9f94dde). Nearly all of it is the converter's sign-off, whose trim and drift benches
+simulate the extracted core at every corner, sample and temperature. Each of their decks
+steps the sensor current within one transient, which took the run from 38 to about 31
+minutes, and starting the longest benches first and the core's run beside the
+converter's brought it under the 30 minutes that CI aims at.
 
 `signoff` is a tool this project needs. Only SIGNOFF PASS is signed off.
