@@ -82,8 +82,8 @@ proc measure::gain_error_pct {f2 f8} {
     return [expr {($slope / $target - 1.0) * 100.0}]
 }
 
-# Largest deviation from the best-fit line, share of full scale in percent
-proc measure::nonlinearity_pct {currents frequencies} {
+# Deviation of each point from the best-fit line, share of full scale in percent
+proc measure::deviations_pct {currents frequencies} {
     set count [llength $currents]
     if {$count != [llength $frequencies]} {
         error "measure: $count currents but [llength $frequencies] frequencies"
@@ -121,11 +121,18 @@ proc measure::nonlinearity_pct {currents frequencies} {
         error "measure: the fitted line is not positive at full scale ($full_scale)"
     }
 
-    set deviation 0.0
+    set result {}
     foreach current $currents frequency $frequencies {
-        set deviation [expr {max($deviation, abs($frequency - $offset - $slope * $current))}]
+        lappend result [expr {($frequency - $offset - $slope * $current) / $full_scale * 100.0}]
     }
-    return [expr {$deviation / $full_scale * 100.0}]
+    return $result
+}
+
+# Largest deviation from the best-fit line, share of full scale in percent
+proc measure::nonlinearity_pct {currents frequencies} {
+    return [tcl::mathfunc::max {*}[lmap deviation [deviations_pct $currents $frequencies] {
+        expr {abs($deviation)}
+    }]]
 }
 
 # Value farthest from a target, or from an interval {low high}

@@ -109,6 +109,18 @@ proc bumped {currents index size} {
     return $frequencies
 }
 
+test deviations-1.1 {each point keeps its signed deviation, share of full scale} -body {
+    lmap value [measure::deviations_pct {1 2 3 4} {1 2 3 5}] {format %.4f $value}
+} -result {4.2553 -2.1277 -8.5106 6.3830}
+
+test deviations-1.2 {the deviations follow the order of the points} -body {
+    lmap value [measure::deviations_pct {4 3 2 1} {5 3 2 1}] {format %.4f $value}
+} -result {6.3830 -8.5106 -2.1277 4.2553}
+
+test deviations-1.3 {the nonlinearity is the largest deviation} -body {
+    format %.4f [measure::nonlinearity_pct {1 2 3 4} {1 2 3 5}]
+} -result 8.5106
+
 test linearity-1.1 {points on a line have no deviation} -body {
     expr {[measure::nonlinearity_pct $currents [on_line $currents]] < 1e-9}
 } -result 1

@@ -89,4 +89,17 @@ test deck-1.4 {a pattern that matches no line is refused} -setup {
     model::block_deck mirror.sp mirror_missing [list {^\.param nothing=} ".param nothing=1"]
 } -returnCodes error -match glob -result {*exactly one line matching*}
 
+test modeldeck-1.1 {a model deck keeps the converter's fixture and gives one window a run} -setup {
+    set saved $model::osdi
+    set model::osdi [makeFile "" kavrelaxcco.osdi $scratch]
+} -body {
+    set path [file join $scratch model_deck.sp]
+    set windows [model::deck $path [dict create C 2.24e-12] 1.8 {{32 5e-6} {0 2e-6}}]
+    set text [bench::read_text $path]
+    list $windows [regexp -all -line {^(vsup vdd 0 pwl\(0 0 1u 1\.8\)|rsens iin 0 100meg|csens iin 0 2p|cref vref 0 10p)$} $text] \
+        [regexp -all -line {^tran 5e-11 (1\.149e-05|1\.971e-05) 0 1e-10$} $text]
+} -cleanup {
+    set model::osdi $saved
+} -result {{{6e-6 1.149e-05} {6e-6 1.971e-05}} 4 2}
+
 cleanupTests

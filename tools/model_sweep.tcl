@@ -97,34 +97,6 @@ proc sweep::corner {mode corner} {
     return [dict merge $conditions [dict create parameters $parameters]]
 }
 
-# Deviation of each point from the least-squares line, share of full scale in percent
-proc sweep::deviations {currents frequencies} {
-    set count [llength $currents]
-    set current_mean [expr {[tcl::mathop::+ {*}$currents] / double($count)}]
-    set frequency_mean [expr {[tcl::mathop::+ {*}$frequencies] / double($count)}]
-    set spread 0.0
-    set product 0.0
-    foreach current $currents frequency $frequencies {
-        set spread [expr {$spread + ($current - $current_mean) ** 2}]
-        set product [expr {$product + ($current - $current_mean) * ($frequency - $frequency_mean)}]
-    }
-    set slope [expr {$product / $spread}]
-    set offset [expr {$frequency_mean - $slope * $current_mean}]
-    set full_scale [expr {$offset + $slope * [tcl::mathfunc::max {*}$currents]}]
-    set result {}
-    foreach current $currents frequency $frequencies {
-        lappend result [expr {($frequency - $offset - $slope * $current) / $full_scale * 100.0}]
-    }
-
-    # Hold the result to the measure library's own figure
-    set largest [tcl::mathfunc::max {*}[lmap value $result {expr {abs($value)}}]]
-    set reference [::measure::nonlinearity_pct $currents $frequencies]
-    if {abs($largest - $reference) > 1e-9 * max(1.0, $reference)} {
-        error [format "deviations peak at %.9g %% but measure::nonlinearity_pct gives %.9g %%" $largest $reference]
-    }
-    return $result
-}
-
 proc sweep::verdict {value low high} {
     return [expr {$value >= $low && $value <= $high ? "pass" : "fail"}]
 }
@@ -155,7 +127,7 @@ proc sweep::linearity {} {
         bench::say "$corner: code 32 at [llength $runs] currents"
         set frequencies [model::frequencies linearity [dict get $conditions parameters] \
             [dict get $conditions vdd] $runs]
-        set deviations [deviations $currents $frequencies]
+        set deviations [::measure::deviations_pct $currents $frequencies]
 
         foreach current $currents frequency $frequencies deviation $deviations {
             lappend rows [format "%s,%.2f,%.7g,%.6g,%.4f" $corner [expr {$current * 1e6}] \

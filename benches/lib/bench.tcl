@@ -164,20 +164,7 @@ proc bench::deck {path title header vdd code currents} {
         ".include \"[file normalize $header]\"" \
         ".include \"[file normalize [setting NETLIST]]\"" \
         ".include \"$top\"" \
-        "" \
-        "* supply" \
-        "vsup vdd 0 pwl(0 0 1u {vdd})" \
-        "" \
-        "* sensor" \
-        "isens 0 iin pwl([join $points])" \
-        "rsens iin 0 100meg" \
-        "csens iin 0 2p" \
-        "" \
-        "* reference" \
-        "vref vrefs 0 0.2" \
-        "rref vrefs vref 1k" \
-        "cref vref 0 10p" \
-        "" \
+        {*}[fixture "isens 0 iin pwl([join $points])"] \
         "* trim bits"]
     for {set bit 0} {$bit < 6} {incr bit} {
         if {($code >> $bit) & 1} {
@@ -210,6 +197,40 @@ proc bench::deck {path title header vdd code currents} {
     return $windows
 }
 
+# Supply, sensor and reference of every converter deck, around the sensor's source line
+proc bench::fixture {sensor {vdd "{vdd}"}} {
+    return [list "" \
+        "* supply" \
+        "vsup vdd 0 pwl(0 0 1u $vdd)" \
+        "" \
+        "* sensor" \
+        $sensor \
+        "rsens iin 0 100meg" \
+        "csens iin 0 2p" \
+        "" \
+        "* reference" \
+        "vref vrefs 0 0.2" \
+        "rref vrefs vref 1k" \
+        "cref vref 0 10p" \
+        ""]
+}
+
+# Run one deck in batch and return what it printed, refusing a run that ngspice spoiled
+proc bench::simulate {path} {
+    set base [file rootname $path]
+
+    # Keep the streams apart, since a message on stderr can split a printed number.
+    if {[catch {exec ngspice -b $path > $base.log 2> $base.err} message]} {
+        error "ngspice failed on $path ($message); see $base.log"
+    }
+    set output [read_text $base.log]
+    set faults [faults "$output\n[read_text $base.err]"]
+    if {[llength $faults]} {
+        error "ngspice reported '[lindex $faults 0]' in $path; see $base.log and $base.err"
+    }
+    return $output
+}
+
 # Lines that make a run worthless
 proc bench::faults {text} {
     set pattern {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|unable to open|undefined parameter|no such command|is not a valid .* line|too (few|many) parameters for subcircuit}
@@ -232,18 +253,8 @@ proc bench::frequencies {label header vdd code currents} {
     set base [file join [setting DIR] $label]
     set windows [deck $base.sp "kavrelaxcco $label, code $code" $header $vdd $code $currents]
 
-    # Keep the streams apart, since a message on stderr can split a printed number.
     set started [clock milliseconds]
-    if {[catch {exec ngspice -b $base.sp > $base.log 2> $base.err} message]} {
-        error "ngspice failed on $base.sp ($message); see $base.log"
-    }
-    set output [read_text $base.log]
-    set messages [read_text $base.err]
-    set faults [faults "$output\n$messages"]
-    if {[llength $faults]} {
-        error "ngspice reported '[lindex $faults 0]' in $base.sp; see $base.log and $base.err"
-    }
-
+    set output [simulate $base.sp]
     set result [crossings $output $currents $windows $base.log]
     say [format "%s: code %d, %s, %.1f s" $label $code [describe $currents $result] \
         [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -87,17 +87,8 @@ proc model::block_deck {source name {replace {}}} {
 
 # Run one deck and return its printed figures
 proc model::simulate {path required} {
-    set base [file rootname $path]
     set started [clock milliseconds]
-    if {[catch {exec ngspice -b $path > $base.log 2> $base.err} message]} {
-        error "ngspice failed on $path ($message); see $base.log"
-    }
-    set output [bench::read_text $base.log]
-    set faults [bench::faults "$output\n[bench::read_text $base.err]"]
-    if {[llength $faults]} {
-        error "ngspice reported '[lindex $faults 0]' in $path; see $base.log and $base.err"
-    }
-    set figures [::measure::figures $output $required]
+    set figures [::measure::figures [bench::simulate $path] $required]
     bench::say [format "%s: %.1f s" [file tail $path] \
         [expr {([clock milliseconds] - $started) / 1000.0}]]
     return $figures
@@ -213,7 +204,8 @@ proc model::card {parameters} {
     return [join $lines \n]
 }
 
-# Write a model deck that runs every code and current in turn
+# Write a model deck that runs every code and current in turn, and return the window of each
+# run as {from until}
 proc model::deck {path parameters vdd runs} {
     variable osdi
     variable startup
@@ -224,20 +216,7 @@ proc model::deck {path parameters vdd runs} {
 
     set lines [list "* kavrelaxcco model" \
         [card $parameters] \
-        "" \
-        "* supply" \
-        "vsup vdd 0 pwl(0 0 1u $vdd)" \
-        "" \
-        "* sensor" \
-        "isens 0 iin dc 1e-6" \
-        "rsens iin 0 100meg" \
-        "csens iin 0 2p" \
-        "" \
-        "* reference" \
-        "vref vrefs 0 0.2" \
-        "rref vrefs vref 1k" \
-        "cref vref 0 10p" \
-        "" \
+        {*}[bench::fixture "isens 0 iin dc 1e-6" $vdd] \
         "* trim bits"]
     for {set bit 0} {$bit < 6} {incr bit} {
         lappend lines "vtrim$bit bit$bit 0 dc 0" "rtrim$bit bit$bit trim$bit 1k"
@@ -253,6 +232,7 @@ proc model::deck {path parameters vdd runs} {
 
     # Measure eight periods after the start-up allowance, stopping after twelve of a part 30% slow
     set level [expr {$vdd / 2.0}]
+    set windows {}
     set index 0
     foreach run $runs {
         lassign $run code current
@@ -261,34 +241,27 @@ proc model::deck {path parameters vdd runs} {
             lappend lines [format "alter vtrim%d dc = %g" $bit [expr {(($code >> $bit) & 1) * $vdd}]]
         }
         lappend lines [format "alter isens dc = %g" $current]
-        set stop [expr {$startup + 12.0 / (0.7 * $::trim::target * $current)}]
+        set stop [format %.4g [expr {$startup + 12.0 / (0.7 * $::trim::target * $current)}]]
+        lappend windows [list $startup $stop]
         lappend lines \
-            [format "tran %g %.4g 0 %g" [expr {$max_step / 2}] $stop $max_step] \
+            [format "tran %g %s 0 %g" [expr {$max_step / 2}] $stop $max_step] \
             [format "meas tran t1_%d when v(out)=%g rise=1 td=%g" $index $level $startup] \
             [format "meas tran t2_%d when v(out)=%g rise=9 td=%g" $index $level $startup]
         incr index
     }
     lappend lines ".endc" ".end" ""
     bench::write_text $path [join $lines \n]
+    return $windows
 }
 
 # Frequencies of the model at each {code current} run
 proc model::frequencies {name parameters vdd runs} {
     set path [file join [bench::setting DIR] $name.sp]
-    deck $path $parameters $vdd $runs
-    set names {}
-    for {set index 0} {$index < [llength $runs]} {incr index} {
-        lappend names t1_$index t2_$index
-    }
-    set figures [simulate $path $names]
-    set result {}
-    for {set index 0} {$index < [llength $runs]} {incr index} {
-        set first [dict get $figures t1_$index]
-        set last [dict get $figures t2_$index]
-        if {$last <= $first} {
-            error "model: crossings out of order in run $index of $path"
-        }
-        lappend result [expr {8.0 / ($last - $first)}]
-    }
+    set windows [deck $path $parameters $vdd $runs]
+    set started [clock milliseconds]
+    set output [bench::simulate $path]
+    set result [bench::crossings $output [lmap run $runs {lindex $run 1}] $windows [file rootname $path].log]
+    bench::say [format "%s: %.1f s" [file tail $path] \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
     return $result
 }
