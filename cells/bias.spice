@@ -1,6 +1,6 @@
 * Bias loop
 
-.subckt bias vdd vss vref sense force rptat itail ilevel ifvf flag
+.subckt bias vdd vss vref sense force rptat itail iswing ilevel ireg ibuf flag
 *
 * ---- beta multiplier (weak inversion, K = 8), Ic = I_PTAT/4 per branch ----
 xmn1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ core NMOS diode, one unit of the K=8 pair; W/L=4 keeps 0.47 uA in weak inversion, 4 um2 keeps nb light for start-up
@@ -49,52 +49,59 @@ xmran tbn pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6.72 nf=1 ad=0.1218 as=0.1
 xmtip bsn tbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bsn inverter
 xmtin bsn tbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bsn inverter
 *
-* ---- I_T mirror: follower drain current into a PMOS diode of two half-units, outputs sum I_T and PTAT units ----
+* ---- I_T mirror: follower drain current into a PMOS diode of two half-units; the swing and level outputs are m I_T + k I_PTAT ----
 xmpd1 pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I_T diode half-unit 1/2; l=4 for ratio accuracy, W/L=1/8 keeps pt above force at ss/1.62 V
 xmpd2 pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I_T diode half-unit 2/2
-xmti_0 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 1/22 (11 I_T)
-xmti_1 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 2/22 (11 I_T)
-xmti_2 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 3/22 (11 I_T)
-xmti_3 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 4/22 (11 I_T)
-xmti_4 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 5/22 (11 I_T)
-xmti_5 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 6/22 (11 I_T)
-xmti_6 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 7/22 (11 I_T)
-xmti_7 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 8/22 (11 I_T)
-xmti_8 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 9/22 (11 I_T)
-xmti_9 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 10/22 (11 I_T)
-xmti_10 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 11/22 (11 I_T)
-xmti_11 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 12/22 (11 I_T)
-xmti_12 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 13/22 (11 I_T)
-xmti_13 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 14/22 (11 I_T)
-xmti_14 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 15/22 (11 I_T)
-xmti_15 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 16/22 (11 I_T)
-xmti_16 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 17/22 (11 I_T)
-xmti_17 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 18/22 (11 I_T)
-xmti_18 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 19/22 (11 I_T)
-xmti_19 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 20/22 (11 I_T)
-xmti_20 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 21/22 (11 I_T)
-xmti_21 itc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ itail I_T half-unit 22/22 (11 I_T)
-xmtc itail pcas itc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode of the itail outputs, keeps their V_SD off the supply
+xmswt_0 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 1/15
+xmswt_1 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 2/15
+xmswt_2 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 3/15
+xmswt_3 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 4/15
+xmswt_4 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 5/15
+xmswt_5 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 6/15
+xmswt_6 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 7/15
+xmswt_7 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 8/15
+xmswt_8 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 9/15
+xmswt_9 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 10/15
+xmswt_10 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 11/15
+xmswt_11 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 12/15
+xmswt_12 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 13/15
+xmswt_13 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 14/15
+xmswt_14 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 15/15
+xmswp_0 swc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing PTAT half-unit 1/2
+xmswp_1 swc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing PTAT half-unit 2/2
+xmswc iswing pcas swc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, keeps the outputs' V_SD off the supply
+xmlvt_0 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 1/15
+xmlvt_1 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 2/15
+xmlvt_2 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 3/15
+xmlvt_3 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 4/15
+xmlvt_4 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 5/15
+xmlvt_5 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 6/15
+xmlvt_6 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 7/15
+xmlvt_7 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 8/15
+xmlvt_8 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 9/15
+xmlvt_9 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 10/15
+xmlvt_10 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 11/15
+xmlvt_11 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 12/15
+xmlvt_12 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 13/15
+xmlvt_13 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 14/15
+xmlvt_14 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 15/15
+xmlvp_0 lvc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel PTAT half-unit 1/2
+xmlvp_1 lvc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel PTAT half-unit 2/2
+xmlvc ilevel pcas lvc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, keeps the outputs' V_SD off the supply
 xmpcd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode gate diode, narrow and long so the output units keep 0.3 V at 1.62 V
 xmpcs pcas nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ic into the cascode gate diode, a copy of xmn1
-xmli_0 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 1/7 (3.5 I_T)
-xmli_1 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 2/7 (3.5 I_T)
-xmli_2 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 3/7 (3.5 I_T)
-xmli_3 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 4/7 (3.5 I_T)
-xmli_4 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 5/7 (3.5 I_T)
-xmli_5 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 6/7 (3.5 I_T)
-xmli_6 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 7/7 (3.5 I_T)
-xmlp_0 ilevel pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ilevel PTAT unit 1/2 (I_PTAT/2)
-xmlp_1 ilevel pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ilevel PTAT unit 2/2 (I_PTAT/2)
-xmfi_0 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 1/7 (3.5 I_T)
-xmfi_1 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 2/7 (3.5 I_T)
-xmfi_2 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 3/7 (3.5 I_T)
-xmfi_3 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 4/7 (3.5 I_T)
-xmfi_4 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 5/7 (3.5 I_T)
-xmfi_5 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 6/7 (3.5 I_T)
-xmfi_6 ifvf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ifvf I_T half-unit 7/7 (3.5 I_T)
-xmfp_0 ifvf pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ifvf PTAT unit 1/2 (I_PTAT/2)
-xmfp_1 ifvf pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ifvf PTAT unit 2/2 (I_PTAT/2)
+*
+* ---- PTAT outputs: the decision tail feed (a quarter of I_t), the regulator and buffer tail feeds ----
+xmtp_0 tpc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ itail PTAT unit 1/4
+xmtp_1 tpc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ itail PTAT unit 2/4
+xmtp_2 tpc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ itail PTAT unit 3/4
+xmtp_3 tpc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ itail PTAT unit 4/4
+xmtpc itail pcas tpc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode of the itail outputs
+xmrp_0 rpc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ireg PTAT unit
+xmrpc ireg pcas rpc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode of the ireg output
+xmbp_0 bpc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ibuf PTAT unit 1/2
+xmbp_1 bpc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ibuf PTAT unit 2/2
+xmbpc ibuf pcas bpc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode of the ibuf outputs
 *
 * ---- flag: (I_T/2 copy > Ic/8) AND (boost off), then a current-starved delay and two inverters ----
 xmcfp cmpf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I_T/2 copy (one half-unit)

@@ -1,48 +1,114 @@
-* V_r0 and V_mid level
+* V_load regulator and the V_rt, V_mid and lower-threshold references
 
-.subckt level vdd vss vr0 vmid rep tgate fbo fbi
+.subckt level vdd vss vrt vload vmid vlow ilevel ireg gate_out gate_in
 
-* Replica of M1 over the tail saturation voltage
-xmrep1 rep rep vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ three units share ilevel plus the xmcr current, M1 density at 1.35 uA each
-xmrep2 rep rep vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrep3 rep rep vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Replica of the lower threshold, the tail saturation voltage and M2 at its density
+xrsat1 vss sat1 vss sky130_fd_pr__res_high_po w=1.41 l=9.2  $ 18 units, about 0.18 V at the level current
+xrsat2 sat1 sat2 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrsat3 sat2 sat3 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrsat4 sat3 sat4 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrsat5 sat4 sat5 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrsat6 sat5 sat6 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrsat7 sat6 sat7 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrsat8 sat7 sat8 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrsat9 sat8 sat9 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrsat10 sat9 sat10 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrsat11 sat10 sat11 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrsat12 sat11 sat12 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrsat13 sat12 sat13 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrsat14 sat13 sat14 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrsat15 sat14 sat15 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrsat16 sat15 sat16 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrsat17 sat16 sat17 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrsat18 sat17 rsrc vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xmrep vlow vlow rsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ M2 unit at about its current at the lower fold
 
-* Common-gate bias, one xmc V_GS over the replica
-xmcr cgbias cgbias rep vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ unit of xmc at the same current
-xmcrp cgbias midref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ mirror unit, quarter of the tail current
+* Swing replica, A R_eq units fed with I_sw/A at the top, so vrt sits one swing above vlow at every code
+xrrep1 vlow rep1 vss sky130_fd_pr__res_high_po w=1.41 l=9.2  $ 44 units, four times R_eq, carry a quarter of I_sw
+xrrep2 rep1 rep2 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep3 rep2 rep3 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep4 rep3 rep4 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep5 rep4 rep5 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep6 rep5 rep6 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep7 rep6 rep7 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep8 rep7 rep8 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep9 rep8 rep9 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep10 rep9 rep10 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep11 rep10 rep11 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep12 rep11 rep12 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep13 rep12 rep13 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep14 rep13 rep14 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep15 rep14 rep15 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep16 rep15 rep16 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep17 rep16 rep17 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep18 rep17 rep18 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep19 rep18 rep19 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep20 rep19 rep20 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep21 rep20 rep21 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep22 rep21 vmid vss sky130_fd_pr__res_high_po w=1.41 l=9.2  $ vmid halfway up the swing
+xrrep23 vmid rep23 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep24 rep23 rep24 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep25 rep24 rep25 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep26 rep25 rep26 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep27 rep26 rep27 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep28 rep27 rep28 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep29 rep28 rep29 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep30 rep29 rep30 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep31 rep30 rep31 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep32 rep31 rep32 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep33 rep32 rep33 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep34 rep33 rep34 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep35 rep34 rep35 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep36 rep35 rep36 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep37 rep36 rep37 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep38 rep37 rep38 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep39 rep38 rep39 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep40 rep39 rep40 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep41 rep40 rep41 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep42 rep41 rep42 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep43 rep42 rep43 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep44 rep43 ilevel vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10    $ 0.2 pF holds vmid against the steering edges
 
-* Common-gate error amplifier
-* vr0 equals rep only while every xmc unit carries the xmcr current, so keep xmc and xml the same unit count.
-xmc1 error cgbias vr0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ four units: gm over the vr0 capacitance sets the second pole, short for low Cgs
-xmc2 error cgbias vr0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc3 error cgbias vr0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc4 error cgbias vr0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xml1 error midref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ 5.4 uA load, also the slew current of the compensation
-xml2 error midref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xml3 error midref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xml4 error midref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Error amplifier tail, four times the ireg feed
+xmtd ireg ireg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt1 etail ireg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ four copies, about 1.9 uA
+xmt2 etail ireg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt3 etail ireg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt4 etail ireg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Compensation
-* Miller capacitance alone pulls the xmc pole down into a phase dip near 20 MHz, so half of it goes to ground.
-xcm error vr0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10    $ 0.2 pF Miller, makes xmf2 a diode above crossover
-xcy error vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10    $ 0.2 pF to ground, dominant pole
+* Error pair: vrt on the far side, so the reference side carries the pass current scaled down by the mirror
+xmea vdd vrt etail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ weak inversion, gm sets the regulator bandwidth
+xmeb gate_out ilevel etail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmed gate_out gate_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ diode, the pass device copies it about 24 times
 
-* Level shift to the shunt gate
-xmsf vdd error fbo vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ wide for a low V_GS, keeps the xml loads saturated at ss and 1.62 V
-xmss1 fbo tgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ two units, one alone costs about 8 degrees of phase margin
-xmss2 fbo tgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Shunt, sinks the R_eq current
-* fbo and fbi are joined at the top level and stay apart only in the follower's loop-gain testbench.
-xmf2 vr0 fbi vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32    $ 8 to 30 uA at a low V_GS, wider loads the follower
-
-* Steering reference, 0.3 V over vr0
-xmms midref tgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ quarter of the tail current
-xmmd midref midref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ reference unit for every PMOS copy
-xmmo1 vmid midref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ two copies give half the tail current
-xmmo2 vmid midref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrmid1 vmid mid1 vss sky130_fd_pr__res_high_po w=1.41 l=120    $ 111 kOhm in all, 0.3 V at 2.7 uA
-xrmid2 mid1 mid2 vss sky130_fd_pr__res_high_po w=1.41 l=120
-xrmid3 mid2 mid3 vss sky130_fd_pr__res_high_po w=1.41 l=120
-xrmid4 mid3 vr0 vss sky130_fd_pr__res_high_po w=1.41 l=120
+* Pass device into vload, and its hold capacitor
+xmpass1 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 24 units of the diode, V_SD under 0.2 V at ss and 1.62 V
+xmpass2 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass3 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass4 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass5 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass6 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass7 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass8 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass9 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass10 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass11 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass12 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass13 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass14 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass15 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass16 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass17 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass18 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass19 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass20 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass21 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass22 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass23 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpass24 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcload1 vload vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25    $ 3.7 pF in all sets the dominant pole
+xcload2 vload vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcload3 vload vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcrt vrt vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15    $ 0.45 pF on vrt, with R_top a filter on the edges
 .ends level

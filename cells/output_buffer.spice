@@ -1,12 +1,22 @@
 * Output buffer
 
-.subckt output_buffer vdd vss pa pb out
+.subckt output_buffer vdd vss pa pb ibuf out
 
-* Mirror both threshold branches
-xm14 sense pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the core diode, light load on pa
-xm16 compare pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as xm14
-xm15 sense sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small diode, light load on sense
-xm17 compare sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:1 with xm15 balances rise and fall delays
+* Comparator tail from the buffer feed
+xmbd ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit of the feed
+xmbt btail ibuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1:1 copy
+
+* Input pair on pa and pb, light gates
+xm14 da pa btail vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a few fF on pa
+xm15 db pb btail vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as xm14
+xm16 da da vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ diode loads
+xm17 db db vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Push-pull output, rail to rail
+xm18 compare db vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the pb branch
+xm19 dc da vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the pa branch
+xm20 dc dc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ turns it down to vss
+xm21 compare dc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:1 with xm20 balances rise and fall delays
 
 * Every PMOS below is 0.18 um long because minimum-length PMOS leaks about 0.2 uA/um at ff and 125 C.
 
