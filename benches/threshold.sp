@@ -49,7 +49,7 @@ foreach temperature $temp -40 27 125
     end
   end
   option temp = $temperature
-  tran 1n 27u
+  tran 0.5n 27u 0 0.5n
 
   * Levels of V_r below the lower and above the upper threshold
   meas tran vrhigh find v(vr) at=3.9u

@@ -67,8 +67,9 @@ xmswt_11 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145
 xmswt_12 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 13/15
 xmswt_13 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 14/15
 xmswt_14 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 15/15
-xmswp_0 swc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing PTAT half-unit 1/2
-xmswp_1 swc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing PTAT half-unit 2/2
+xmswp_0 swc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing PTAT half-unit 1/3
+xmswp_1 swc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing PTAT half-unit 2/3
+xmswp_2 swc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing PTAT half-unit 3/3
 xmswc iswing pcas swc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, keeps the outputs' V_SD off the supply
 xmlvt_0 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 1/15
 xmlvt_1 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 2/15
@@ -85,8 +86,9 @@ xmlvt_11 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145
 xmlvt_12 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 13/15
 xmlvt_13 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 14/15
 xmlvt_14 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 15/15
-xmlvp_0 lvc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel PTAT half-unit 1/2
-xmlvp_1 lvc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel PTAT half-unit 2/2
+xmlvp_0 lvc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel PTAT half-unit 1/3
+xmlvp_1 lvc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel PTAT half-unit 2/3
+xmlvp_2 lvc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel PTAT half-unit 3/3
 xmlvc ilevel pcas lvc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, keeps the outputs' V_SD off the supply
 xmpcd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode gate diode, narrow and long so the output units keep 0.3 V at 1.62 V
 xmpcs pcas nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ic into the cascode gate diode, a copy of xmn1

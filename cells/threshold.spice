@@ -10,8 +10,8 @@ xmtail3 tail itail vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 
 xmtail4 tail itail vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Decision pair, loads R_L from vload in the resistor array
-xm1 pa ramp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ weak inversion at I_t/2, so A1 = I_t R_L / 2 n U_T
-xm2 pb vr tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ matched to M1
+xm1 pa ramp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ near weak inversion at I_t/2 with a small gate on vr
+xm2 pb vr tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ matched to M1
 
 * Switch pair, steers the whole swing current into R_eq or R_d
 xm9 vr pb sw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ small gate on pb, standard V_T keeps the off switch 0.3 V under threshold when hot

@@ -9,7 +9,7 @@ set codes 64
 set eqUnits 11
 set topUnits 5
 set ptatUnits 60
-set delayUnits 3
+set delayUnits 1
 set narrowW 0.35
 set loadUnits 7
 set foldUnits 5
