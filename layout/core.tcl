@@ -1,62 +1,66 @@
 # Converter core layout
 
-# Transistors of threshold.spice and steering.spice: total width, length, units in parallel, drain, gate, source
+# Transistors of threshold.spice and steering.spice: total width, length, units in parallel,
+# drain, gate, source. Parallel devices of one cell file (xmtail1..4, xmfd1..4, xmfo1..16)
+# are one entry here with their total width.
 set transistors {
-    xmtd1    nfet_01v8      1    2    1  itail  itail  vss
-    xmtd2    nfet_01v8      1    2    1  itail  itail  vss
-    xmtd3    nfet_01v8      1    2    1  itail  itail  vss
-    xmtd4    nfet_01v8      1    2    1  itail  itail  vss
-    xmtail1  nfet_01v8      1    2    1  tail   itail  vss
-    xmtail2  nfet_01v8      1    2    1  tail   itail  vss
-    xmtail3  nfet_01v8      1    2    1  tail   itail  vss
-    xmtail4  nfet_01v8      1    2    1  tail   itail  vss
-    xmcs     nfet_01v8      1    2    1  vc     itail  vss
-    xmbleed  nfet_01v8      0.5  2.8  1  pb     itail  vss
+    xmtd     nfet_01v8      2    2    1  itail  itail  vss
+    xmtail   nfet_01v8      8    2    4  tail   itail  vss
     xm1      nfet_01v8_lvt  4    0.5  2  pa     ramp   tail
     xm2      nfet_01v8_lvt  4    0.5  2  pb     vr     tail
+    xm9      nfet_01v8      2    0.15 2  vr     pb     sw
+    xm10     nfet_01v8      2    0.15 2  dummy  pa     sw
+    xmfd     nfet_01v8      16   8    4  fx     fgate  vss
+    xmfo     nfet_01v8      64   8    16 fy     fgate  vss
+    xmfc     nfet_01v8      2    0.5  1  fgate  iswing fx
+    xmfco    nfet_01v8      8    0.5  4  sw     iswing fy
     xm5      nfet_01v8_lvt  2    0.5  2  ramp   vmid   steer
     xm6      nfet_01v8_lvt  2    0.5  2  chg    vr     steer
-    xmpre    nfet_01v8      0.42 0.15 1  cap    flag   vr0
-    xm13     pfet_01v8_lvt  8    1    1  pa     pa     vdd
-    xm3      pfet_01v8_lvt  8    1    1  d3     pb     vdd
-    xm4a     pfet_01v8_lvt  8    1    1  d4     pb     vdd
-    xm4b     pfet_01v8_lvt  8    1    1  d4     pb     vdd
-    xm4c     pfet_01v8_lvt  8    1    1  d4     pb     vdd
-    xm4d     pfet_01v8_lvt  8    1    1  d4     pb     vdd
-    xm3c     pfet_01v8_lvt  8    1    1  pb     vc     d3
-    xm4ca    pfet_01v8_lvt  8    1    1  vr     vc     d4
-    xm4cb    pfet_01v8_lvt  8    1    1  vr     vc     d4
-    xm4cc    pfet_01v8_lvt  8    1    1  vr     vc     d4
-    xm4cd    pfet_01v8_lvt  8    1    1  vr     vc     d4
-    xmcb     pfet_01v8_lvt  0.42 1.5  1  vc     vc     vdd
     xm7      pfet_01v8_lvt  8    2    2  chg    chg    vdd
     xm8      pfet_01v8_lvt  8    2    2  ramp   chg    vdd
+    xmpre    nfet_01v8      0.42 0.15 1  cap    flag   vlow
 }
 
-# Transistor rows from bottom to top: body net and order of units, "-" is a dummy
+# Transistor rows from bottom to top: body net and order of units, "-" is a dummy.
+# A device may spread over several rows, as the fold mirror does over two.
 set rows {
-    tail     vss  {- xmtd1 xmtail1 xmtail2 xmtd2 xmcs xmtd3 xmtail3 xmtail4 xmtd4 -}
-    bleed    vss  {xmbleed}
-    pair     vss  {- xm1 xm2 xm2 xm1 -}
-    load     vdd  {- xm13 xm4a xm4b xm3 xm4c xm4d -}
-    cascode  vdd  {- xm4ca xm4cb xm3c xm4cc xm4cd -}
-    bias     vdd  {xmcb}
-    steer    vss  {- xm5 xm6 xm6 xm5 -}
-    mirror   vdd  {- xm7 xm8 xm8 xm7 -}
-    pre      vss  {xmpre}
+    fold_low   vss  {- xmfo xmfo xmfo xmfd xmfo xmfo xmfd xmfo xmfo xmfo -}
+    fold_high  vss  {- xmfo xmfo xmfo xmfd xmfo xmfo xmfd xmfo xmfo xmfo -}
+    pre        vss  {xmpre}
+    mirror     vdd  {- xm7 xm8 xm8 xm7 -}
+    steer      vss  {- xm5 xm6 xm6 xm5 -}
+    cascode    vss  {- xmfco xmfco xmfc xmfco xmfco -}
+    tail       vss  {- xmtail xmtail xmtd xmtail xmtail -}
+    pair       vss  {- xm1 xm2 xm2 xm1 -}
+    switch     vss  {- xm9 xm10 xm10 xm9 -}
 }
 
-# Resistor strings of resistor_array.spice, outermost first: units, first and last net
+# Resistor strings of resistor_array.spice, outermost first: units, first and last net.
+# The main array holds the 1.41 um units, the narrow array the 0.35 um ones.
 set unit_resistor {w 1.41 l 9.2}
 set strings {
     bias   200  vss   force
     ptat    60  vss   rptat
-    eq      11  vr0   vr
+    dummy   11  vrt   dummy
+    eq      11  vrt   vr
+    top      5  vload vrt
+}
+# R_s sets an absolute delay, not a ratio, so it stays out of the centroid and takes the
+# first places of the chain, nearest the ramp and capacitor spines
+set edge_strings {
     delay    3  ramp  cap
 }
+set array_rows 5
 set tap_first 137
 set tap_count 63
-set array_columns 55
+
+set narrow_resistor {w 0.35 l 9.2}
+set narrow_strings {
+    loada    7  vload  pa
+    loadb    7  vload  pb
+    fold     5  iswing fgate
+}
+set narrow_rows 1
 
 # Timing capacitor plates
 set capacitor {w 15.81 l 15.81 plates 4 columns 2}
@@ -76,7 +80,7 @@ set quiet {vss vdd}
 set resistor_space_x 0.48
 set resistor_space_y 0.52
 
-set ports {vdd vss ramp cap vr vr0 vmid force rptat itail flag steer pa pb}
+set ports {vdd vss ramp cap vr vrt vload vmid vlow force rptat itail iswing flag steer pa pb}
 for {set k 0} {$k < $tap_count} {incr k} { lappend ports tap$k }
 
 puts "core: drawing from [info script]"
@@ -250,18 +254,24 @@ foreach {row body order} $rows {
     lassign $device($first) type w l
     foreach name $order {
         if {$name eq "-"} { continue }
-        lassign $device($name) other_type other_w other_l units
+        lassign $device($name) other_type other_w other_l
         if {$other_type ne $type || $other_w != $w || $other_l != $l} {
             error "row $row mixes unit sizes at $name"
         }
-        if {[llength [lsearch -all $order $name]] != $units} {
-            error "row $row places $name a different number of times than its $units units"
-        }
+        incr placed_units($name)
     }
     set row_cell($row) [mos_cell $type $w $l]
 }
+foreach {name type w l units drain gate source} $transistors {
+    if {![info exists placed_units($name)] || $placed_units($name) != $units} {
+        error "the rows place $name a different number of times than its $units units"
+    }
+}
 dict with unit_resistor {
     set unit_cell [resistor_cell $w $l]
+}
+dict with narrow_resistor {
+    set narrow_cell [resistor_cell $w $l]
 }
 dict with capacitor {
     set plate_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1]
@@ -401,8 +411,9 @@ if {$cap_y - $vss_y < 2.0 || $cap_y > $mim_top} { error "the capacitor straps do
 set y [expr {max($mos_top, $north_y + $strap_width) + $block_gap}]
 
 # Draw a serpentine resistor block: chain of segments {string first count entry exit},
-# units in rows of an odd number of columns, dummies around them and a substrate ring
-proc resistor_block {cell columns segments y0} {
+# units in rows of an odd number of columns after start dummies, dummies around them and
+# a substrate ring
+proc resistor_block {cell columns segments y0 start} {
     global track_pitch track_width stub_width resistor_space_x resistor_space_y ring_clearance ports
     set pitch_x [expr {[dict get $cell width] + $resistor_space_x}]
     set pitch_y [expr {[dict get $cell height] + $resistor_space_y}]
@@ -413,9 +424,9 @@ proc resistor_block {cell columns segments y0} {
     set jumper [expr {min(0.5, [dict get $cell width])}]
     set total 0
     foreach segment $segments { incr total [lindex $segment 2] }
-    set row_count [expr {($total + $columns - 1) / $columns}]
+    set row_count [expr {($start + $total + $columns - 1) / $columns}]
     if {$row_count > 1 && $columns % 2 == 0} { error "a serpentine of several rows needs an odd column count" }
-    set filled [expr {$total - ($row_count - 1) * $columns}]
+    set filled [expr {$start + $total - ($row_count - 1) * $columns}]
     set first_row -1
     set last_row $row_count
 
@@ -452,7 +463,17 @@ proc resistor_block {cell columns segments y0} {
         }
     }
 
-    # Fill the end of the last row with dummies, joined to the frame column beside them
+    # Fill the start of the first row and the end of the last row with dummies, joined to
+    # the frame column beside them
+    if {$start > 0} {
+        set cy [dict get $centre_y 0]
+        for {set column 0} {$column < $start} {incr column} {
+            place $name [{*}$x_of $column] $cy
+        }
+        foreach end {-1 1} {
+            hwire metal1 [expr {$cy + $end * $pad}] [{*}$x_of -1] [{*}$x_of [expr {$start - 1}]] $jumper
+        }
+    }
     if {$filled < $columns} {
         set row [expr {$row_count - 1}]
         set cy [dict get $centre_y $row]
@@ -496,7 +517,7 @@ proc resistor_block {cell columns segments y0} {
     }
 
     # Units along the chain, alternating direction in each row
-    set index 0
+    set index $start
     set terminals {}
     foreach segment $segments {
         lassign $segment string first count entry exit
@@ -534,38 +555,40 @@ proc resistor_block {cell columns segments y0} {
             incr index
         }
     }
-    lappend terminals [list vss [{*}$x_of -1] [expr {[dict get $centre_y 0] - $pad}] -1 0]
+    # Take the frame to vss over the bottom row of dummies, where no string end has a track
+    lappend terminals [list vss [{*}$x_of -1] [expr {[dict get $centre_y -1] + $pad}] 1 -1]
 
-    # Join the two halves of a string on a short track where both end at one side of
-    # one row, so that their middle node runs along no other net to the spines
-    set sides {}
+    # Give the ends of one net in one row a single track, so that the middle node of a
+    # string runs along no other net to the spines. An end on the far side of the row
+    # reaches that track by a stub across its unit.
+    set groups {}
     foreach terminal $terminals {
         lassign $terminal net x y end row
-        dict lappend sides $net "$row,$end"
+        dict lappend groups "$net $row" $terminal
     }
     set local {}
-    dict for {net keys} $sides {
-        if {$net ni $ports && [llength $keys] == 2 && [lindex $keys 0] eq [lindex $keys 1]} {
-            lappend local $net
-        }
+    foreach terminal $terminals {
+        lassign $terminal net x y end row
+        dict lappend rows_of $net $row
+    }
+    dict for {net list} $rows_of {
+        if {$net ni $ports && [llength $list] > 1 && [llength [lsort -unique $list]] == 1} { lappend local $net }
     }
 
-    # Give each end a track across the row, the short ones nearest the pads, top ends
-    # from the top down and bottom ends from the bottom up
+    # Lay the tracks across the row, the local ones nearest the pads, top ends from the
+    # top down and bottom ends from the bottom up
     set joined {}
     set others {}
-    foreach terminal $terminals {
-        if {[lindex $terminal 0] in $local} { lappend joined $terminal } else { lappend others $terminal }
+    foreach key [dict keys $groups] {
+        if {[lindex $key 0] in $local} { lappend joined $key } else { lappend others $key }
     }
-    set slots {}
-    foreach terminal [concat $joined $others] {
-        lassign $terminal net x y end row
-        if {$net in $local && [info exists slot($net)]} { continue }
-        set key "$row,$end"
-        if {![info exists used($key)]} { set used($key) 0 }
-        set slot($net) [expr {[dict get $centre_y $row] + $end * ($body - $used($key) * $track_pitch)}]
-        lappend slots [list $terminal $slot($net)]
-        incr used($key)
+    set order [concat $joined $others]
+    foreach key $order {
+        lassign [lindex [dict get $groups $key] 0] net x y end row
+        if {![info exists used($row,$end)]} { set used($row,$end) 0 }
+        set slot($key) [expr {[dict get $centre_y $row] + $end * ($body - $used($row,$end) * $track_pitch)}]
+        set slot_end($key) $end
+        incr used($row,$end)
     }
     for {set row 0} {$row < $row_count} {incr row} {
         foreach end {-1 1} { if {![info exists used($row,$end)]} { set used($row,$end) 0 } }
@@ -575,20 +598,31 @@ proc resistor_block {cell columns segments y0} {
     }
 
     # Take the ends to their tracks
-    foreach terminal [concat $joined $others] {
-        lassign $terminal net x y end row
-        via1 $x $y
-        if {$net in $local} {
-            vwire metal2 $x $y $slot($net) $stub_width
-            via2 $x $slot($net)
-            lappend short($net) $x
-        } else {
-            set ty [lindex [lsearch -inline -index 0 -exact $slots $terminal] 1]
-            stubs [list [list $net $x $y]] [dict create $net $ty]
+    foreach key $order {
+        set ty $slot($key)
+        set xs {}
+        foreach terminal [dict get $groups $key] {
+            lassign $terminal net x y end row
+            if {$end != $slot_end($key)} {
+                foreach other $terminals {
+                    lassign $other other_net other_x other_y other_end other_row
+                    if {$other_row == $row && $other_end == $slot_end($key) && abs($other_x - $x) < 0.01} {
+                        error "the stub of $net across row $row meets the end of $other_net"
+                    }
+                }
+            }
+            via1 $x $y
+            if {$net in $local} {
+                vwire metal2 $x $y $ty $stub_width
+                via2 $x $ty
+                lappend xs $x
+            } else {
+                stubs [list [list $net $x $y]] [dict create $net $ty]
+            }
         }
-    }
-    foreach net $local {
-        hwire metal3 $slot($net) {*}$short($net) $track_width
+        if {[llength $xs] > 0} {
+            hwire metal3 $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track_width
+        }
     }
     return [expr {$ring_y2 + 0.3}]
 }
@@ -602,21 +636,160 @@ proc array_node {string k} {
     return ""
 }
 
-# Main array: outer strings split in halves around the innermost one
-puts "core: placing resistor arrays"
-set inward {}
-set outward {}
-foreach {string units first last} [lrange $strings 0 end-4] {
-    set half [expr {$units / 2}]
-    set middle [array_node $string $half]
-    if {$middle eq ""} { set middle ${string}_$half }
-    lappend inward [list $string 1 $half $first $middle]
-    set outward [linsert $outward 0 [list $string [expr {$half + 1}] [expr {$units - $half}] $middle $last]]
+# Split every outer string in two around the innermost one, the inward part of each
+# string taking the given number of units
+proc nested_segments {strings splits} {
+    set inward {}
+    set outward {}
+    foreach {string units first last} [lrange $strings 0 end-4] part $splits {
+        set middle [array_node $string $part]
+        if {$middle eq ""} { set middle ${string}_$part }
+        lappend inward [list $string 1 $part $first $middle]
+        set outward [linsert $outward 0 [list $string [expr {$part + 1}] [expr {$units - $part}] $middle $last]]
+    }
+    lassign [lrange $strings end-3 end] string units first last
+    return [concat $inward [list [list $string 1 $units $first $last]] $outward]
 }
-lassign [lrange $strings end-3 end] string units first last
-set segments [concat $inward [list [list $string 1 $units $first $last]] $outward]
 
-set y [resistor_block $unit_cell $array_columns $segments $y]
+# Pick the column count and start dummies of an array of some rows: an odd count for a
+# serpentine, and the spare places split so that the centroid strings, which follow the
+# edge strings, are centred on the array
+proc array_shape {strings edge rows} {
+    if {$rows % 2 == 0} { error "an array needs an odd number of rows to keep its centre" }
+    set total 0
+    set outside 0
+    foreach {string units first last} $strings { incr total $units }
+    foreach {string units first last} $edge { incr total $units; incr outside $units }
+    set columns [expr {($total + $rows - 1) / $rows}]
+    if {$rows > 1 && $columns % 2 == 0} { incr columns }
+    set best {}
+    for {set k 0} {$k < 4} {incr k} {
+        set spare [expr {$rows * $columns - $total}]
+        set start [expr {max(0, ($spare - $outside) / 2)}]
+        set skew [expr {abs($spare - $outside - 2 * $start)}]
+        if {$best eq "" || $skew < [lindex $best 2]} { set best [list $columns $start $skew] }
+        if {$skew == 0} { break }
+        incr columns [expr {$rows > 1 ? 2 : 1}]
+    }
+    return [lrange $best 0 1]
+}
+
+# Return the centroid {column row} of every string of a chain, whether every middle node
+# has both of its ends in one row, and the row and side of every end
+proc chain_centroids {segments columns start} {
+    set index $start
+    foreach segment $segments {
+        lassign $segment string first count entry exit
+        for {set k 0} {$k < $count} {incr k} {
+            set row [expr {$index / $columns}]
+            set step [expr {$index % $columns}]
+            set column [expr {$row % 2 == 0 ? $step : $columns - 1 - $step}]
+            dict lappend places $string [list $column $row]
+            set side [expr {$step % 2 == 0 ? -1 : 1}]
+            if {$k == 0} { dict lappend sides $entry "$row $side" }
+            if {$k == $count - 1} { dict lappend sides $exit "$row [expr {-$side}]" }
+            incr index
+        }
+    }
+    set local 1
+    foreach segment $segments {
+        lassign $segment string first count entry exit
+        if {$first > 1} {
+            set keys [dict get $sides $entry]
+            if {[llength $keys] != 2 || [lindex $keys 0 0] != [lindex $keys 1 0]} { set local 0 }
+        }
+    }
+    set centroids {}
+    dict for {string list} $places {
+        set sum_x 0.0
+        set sum_y 0.0
+        foreach place $list {
+            lassign $place column row
+            set sum_x [expr {$sum_x + $column}]
+            set sum_y [expr {$sum_y + $row}]
+        }
+        dict set centroids $string [list [expr {$sum_x / [llength $list]}] [expr {$sum_y / [llength $list]}]]
+    }
+    return [list $centroids $local $sides]
+}
+
+# Return every order of some pieces in which the first piece of each string comes ahead
+# of its second
+proc piece_orders {pieces} {
+    if {[llength $pieces] == 0} { return {{}} }
+    set orders {}
+    foreach piece $pieces index [lsearch -all $pieces *] {
+        lassign $piece string first
+        set rest [lreplace $pieces $index $index]
+        if {$first > 1 && [lsearch -index 0 -exact $rest $string] >= 0} { continue }
+        foreach order [piece_orders $rest] { lappend orders [concat [list $piece] $order] }
+    }
+    return $orders
+}
+
+# Chain the strings, each whole or cut in two and the pieces in any order. Keep the chain
+# whose first two strings have the nearest centroids, then the one nearest the array
+# centre, then the one of fewest pieces, with every middle node local. The last ends of
+# the first two strings must leave on opposite sides, so that their tracks do not run
+# side by side.
+proc matched_segments {strings columns start rows} {
+    set options {{}}
+    foreach {string units first last} $strings {
+        set grown {}
+        foreach option $options {
+            lappend grown [concat $option [list [list $string 1 $units $first $last]]]
+            for {set part 1} {$part < $units} {incr part} {
+                set middle ${string}_$part
+                lappend grown [concat $option [list [list $string 1 $part $first $middle] \
+                    [list $string [expr {$part + 1}] [expr {$units - $part}] $middle $last]]]
+            }
+        }
+        set options $grown
+    }
+    set matched [list [lindex $strings 0] [lindex $strings 4]]
+    set last_a [lindex $strings 3]
+    set last_b [lindex $strings 7]
+    set centre_x [expr {($columns - 1) / 2.0}]
+    set centre_y [expr {($rows - 1) / 2.0}]
+    set best {}
+    foreach option $options {
+        foreach segments [piece_orders $option] {
+            lassign [chain_centroids $segments $columns $start] centroids local sides
+            if {!$local || [dict get $sides $last_a] eq [dict get $sides $last_b]} { continue }
+            lassign [dict get $centroids [lindex $matched 0]] ax ay
+            lassign [dict get $centroids [lindex $matched 1]] bx by
+            set cost [list [format %.6f [expr {hypot($ax - $bx, $ay - $by)}]] \
+                [format %.6f [expr {hypot(($ax + $bx) / 2.0 - $centre_x, ($ay + $by) / 2.0 - $centre_y)}]] \
+                [llength $segments]]
+            if {$best eq "" || [better $cost [lindex $best 0]]} { set best [list $cost $segments] }
+        }
+    }
+    if {$best eq ""} { error "no chain of [join $matched " and "] keeps its middle nodes local and its ends apart" }
+    puts "core: [join $matched " and "] centroids [lindex $best 0 0] unit pitches apart"
+    return [lindex $best 1]
+}
+
+# Compare two costs term by term
+proc better {cost other} {
+    foreach term $cost reference $other {
+        if {$term < $reference} { return 1 }
+        if {$term > $reference} { return 0 }
+    }
+    return 0
+}
+
+# Narrow array: the two loads matched about the fold resistor
+puts "core: placing resistor arrays"
+lassign [array_shape $narrow_strings {} $narrow_rows] columns start
+set segments [matched_segments $narrow_strings $columns $start $narrow_rows]
+set y [resistor_block $narrow_cell $columns $segments $y $start]
+
+# Main array: edge strings, then the outer strings split in halves around the innermost one
+set splits [lmap {string units first last} [lrange $strings 0 end-4] { expr {$units / 2} }]
+lassign [array_shape $strings $edge_strings $array_rows] columns start
+set segments [concat [lmap {string units first last} $edge_strings { list $string 1 $units $first $last }] \
+    [nested_segments $strings $splits]]
+set y [resistor_block $unit_cell $columns $segments $y $start]
 
 # Spines, one vertical wire a net left of the blocks, the longest nearest the blocks.
 # A net on a single track needs none: its track ends at the edge of the blocks,
