@@ -27,10 +27,10 @@ set rows {
     fold_low   vss  {- xmfo xmfo xmfo xmfd xmfo xmfo xmfd xmfo xmfo xmfo -}
     fold_high  vss  {- xmfo xmfo xmfo xmfd xmfo xmfo xmfd xmfo xmfo xmfo -}
     pre        vss  {xmpre}
-    mirror     vdd  {- xm7 xm8 xm8 xm7 -}
-    steer      vss  {- xm5 xm6 xm6 xm5 -}
     cascode    vss  {- xmfco xmfco xmfc xmfco xmfco -}
     tail       vss  {- xmtail xmtail xmtd xmtail xmtail -}
+    mirror     vdd  {- xm7 xm8 xm8 xm7 -}
+    steer      vss  {- xm5 xm6 xm6 xm5 -}
     pair       vss  {- xm1 xm2 xm2 xm1 -}
     switch     vss  {- xm9 xm10 xm10 xm9 -}
 }
@@ -76,6 +76,10 @@ set channel_margin 0.7
 set block_gap 4.0
 set ring_clearance 1.5
 set quiet {vss vdd}
+# Their capacitance sets the switching delay, so their spines lie nearest the blocks and
+# a vss shield parts their tracks from any other signal but a steady bias net
+set critical {pa pb vr}
+set steady {vrt vload iswing fgate itail vmid vlow flag}
 # The kit's resistor generator spaces array units by these amounts
 set resistor_space_x 0.48
 set resistor_space_y 0.52
@@ -213,15 +217,35 @@ proc channel_order {terminals} {
         if {$net in $quiet} { lappend supplies $net } else { lappend signals $net }
     }
     set half [expr {([llength $signals] + 1) / 2}]
-    return [concat [lrange $signals 0 $half-1] $supplies [lrange $signals $half end]]
+    return [shielded [concat [lrange $signals 0 $half-1] $supplies [lrange $signals $half end]]]
 }
 
-# Lay the tracks of a channel from y up and return the track of each net
-proc channel {order} {
+# Put a shield, written "", between a critical net and any other signal beside it
+proc shielded {order} {
+    global quiet steady critical
+    set result {}
+    foreach net $order {
+        set previous [lindex $result end]
+        if {$previous ne "" && $previous ni [concat $quiet $steady] && $net ni [concat $quiet $steady] &&
+            ($previous in $critical || $net in $critical)} {
+            lappend result ""
+        }
+        lappend result $net
+    }
+    return $result
+}
+
+# Lay the tracks of a channel from y up and return the track of each net. A shield is a
+# vss track from the rightmost terminal to the vss spine.
+proc channel {order right} {
     global y track_pitch
     set tracks_of {}
     foreach net $order {
-        dict set tracks_of $net $y
+        if {$net eq ""} {
+            track vss $y $right
+        } else {
+            dict set tracks_of $net $y
+        }
         set y [expr {$y + $track_pitch}]
     }
     return $tracks_of
@@ -293,7 +317,7 @@ set gates {}
 set row_centres {}
 foreach {row body order} [concat $rows {{} {} {}}] {
     set y [expr {$y + $channel_margin}]
-    set gate_tracks [channel [channel_order $gates]]
+    set gate_tracks [channel [channel_order $gates] [reach $gates]]
     if {$row eq ""} {
         stubs $gates $gate_tracks
         break
@@ -330,7 +354,7 @@ foreach {row body order} [concat $rows {{} {} {}}] {
         set y [expr {$y + $track_pitch}]
     }
 
-    set strip_tracks [channel $strip_order]
+    set strip_tracks [channel $strip_order [reach $terminals]]
     set y [expr {$y - $track_pitch + $channel_margin}]
     stubs $gates $gate_tracks
 
@@ -583,12 +607,32 @@ proc resistor_block {cell columns segments y0 start} {
         if {[lindex $key 0] in $local} { lappend joined $key } else { lappend others $key }
     }
     set order [concat $joined $others]
+    set sides {}
     foreach key $order {
         lassign [lindex [dict get $groups $key] 0] net x y end row
-        if {![info exists used($row,$end)]} { set used($row,$end) 0 }
-        set slot($key) [expr {[dict get $centre_y $row] + $end * ($body - $used($row,$end) * $track_pitch)}]
-        set slot_end($key) $end
-        incr used($row,$end)
+        dict lappend sides "$row $end" $key
+    }
+    dict for {side keys} $sides {
+        lassign $side row end
+        set used($row,$end) 0
+        set previous {}
+        foreach net [shielded [lmap key $keys { lindex $key 0 }]] {
+            set ty [expr {[dict get $centre_y $row] + $end * ($body - $used($row,$end) * $track_pitch)}]
+            incr used($row,$end)
+            if {$net eq ""} {
+                set shield_y $ty
+                continue
+            }
+            set key [list $net $row]
+            set slot($key) $ty
+            set slot_end($key) $end
+            set far [tcl::mathfunc::max {*}[lmap terminal [dict get $groups $key] { lindex $terminal 1 }]]
+            if {[info exists shield_y]} {
+                track vss $shield_y [expr {max($far, $previous)}]
+                unset shield_y
+            }
+            set previous $far
+        }
     }
     for {set row 0} {$row < $row_count} {incr row} {
         foreach end {-1 1} { if {![info exists used($row,$end)]} { set used($row,$end) 0 } }
@@ -791,7 +835,8 @@ set segments [concat [lmap {string units first last} $edge_strings { list $strin
     [nested_segments $strings $splits]]
 set y [resistor_block $unit_cell $columns $segments $y $start]
 
-# Spines, one vertical wire a net left of the blocks, the longest nearest the blocks.
+# Spines, one vertical wire a net left of the blocks, the critical nets nearest the blocks
+# and then the longest.
 # A net on a single track needs none: its track ends at the edge of the blocks,
 # labelled there if it is a port.
 puts "core: wiring spines"
@@ -810,6 +855,8 @@ foreach net [lsort [array names levels]] {
     if {$net in $quiet} { lappend supplies $entry } else { lappend signals $entry }
 }
 set signals [lmap entry [lsort -real -decreasing -index 1 $signals] { lindex $entry 0 }]
+set signals [concat [lmap net $critical { if {$net ni $signals} continue; set net }] \
+    [lmap net $signals { if {$net in $critical} continue; set net }]]
 set supplies [lmap entry [lsort -real -decreasing -index 1 $supplies] { lindex $entry 0 }]
 
 # Put a quiet spine between every two signal spines, or else a shield tied to vss at
@@ -839,6 +886,20 @@ foreach net $columns index [lsearch -all $columns *] {
         set spine_x($net) $x
     }
     set x [expr {$x - $spine_pitch}]
+}
+
+# Stretch a quiet spine over the whole run where its two neighbours lie side by side
+foreach net $columns index [lsearch -all $columns *] {
+    if {$net eq "" || $net ni $quiet || $index == 0 || $index == [llength $columns] - 1} { continue }
+    set before [lindex $columns $index-1]
+    set after [lindex $columns $index+1]
+    if {$before eq "" || $after eq "" || $before in $quiet || $after in $quiet} { continue }
+    set low [expr {max($spine_low($before), $spine_low($after))}]
+    set high [expr {min($spine_high($before), $spine_high($after))}]
+    if {$low < $high} {
+        set spine_low($net) [expr {min($spine_low($net), $low)}]
+        set spine_high($net) [expr {max($spine_high($net), $high)}]
+    }
 }
 set foot_y [expr {[tcl::mathfunc::min {*}[lmap entry $tracks { lindex $entry 1 }]] - $track_pitch}]
 if {[llength $shields] > 0} {
