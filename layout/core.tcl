@@ -22,10 +22,12 @@ set transistors {
 }
 
 # Transistor rows from bottom to top: body net and order of units, "-" is a dummy.
-# A device may spread over several rows, as the fold mirror does over two.
+# A device may spread over several rows, as the fold mirror does over four.
 set rows {
-    fold_low   vss  {- xmfo xmfo xmfo xmfd xmfo xmfo xmfd xmfo xmfo xmfo -}
-    fold_high  vss  {- xmfo xmfo xmfo xmfd xmfo xmfo xmfd xmfo xmfo xmfo -}
+    fold_1     vss  {- xmfo xmfo xmfd xmfo xmfo -}
+    fold_2     vss  {- xmfo xmfo xmfd xmfo xmfo -}
+    fold_3     vss  {- xmfo xmfo xmfd xmfo xmfo -}
+    fold_4     vss  {- xmfo xmfo xmfd xmfo xmfo -}
     pre        vss  {xmpre}
     cascode    vss  {- xmfco xmfco xmfc xmfco xmfco -}
     tail       vss  {- xmtail xmtail xmtd xmtail xmtail -}
