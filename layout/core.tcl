@@ -56,6 +56,7 @@ set array_rows 5
 set tap_first 137
 set tap_count 63
 
+# Narrow strings, the first two matched to each other
 set narrow_resistor {w 0.35 l 9.2}
 set narrow_strings {
     loada    7  vload  pa
@@ -612,6 +613,7 @@ proc resistor_block {cell columns segments y0 start} {
     set sides {}
     foreach key $order {
         lassign [lindex [dict get $groups $key] 0] net x y end row
+        if {[crossing_blocked $terminals [dict get $groups $key] $end]} { set end [expr {-$end}] }
         dict lappend sides "$row $end" $key
     }
     dict for {side keys} $sides {
@@ -629,6 +631,9 @@ proc resistor_block {cell columns segments y0 start} {
             set slot($key) $ty
             set slot_end($key) $end
             set far [tcl::mathfunc::max {*}[lmap terminal [dict get $groups $key] { lindex $terminal 1 }]]
+            if {[crossing_blocked $terminals [dict get $groups $key] $end]} {
+                error "a stub of $net across resistor row $row meets another end"
+            }
             if {[info exists shield_y]} {
                 track vss $shield_y [expr {max($far, $previous)}]
                 unset shield_y
@@ -649,14 +654,6 @@ proc resistor_block {cell columns segments y0 start} {
         set xs {}
         foreach terminal [dict get $groups $key] {
             lassign $terminal net x y end row
-            if {$end != $slot_end($key)} {
-                foreach other $terminals {
-                    lassign $other other_net other_x other_y other_end other_row
-                    if {$other_row == $row && $other_end == $slot_end($key) && abs($other_x - $x) < 0.01} {
-                        error "the stub of $net across row $row meets the end of $other_net"
-                    }
-                }
-            }
             via1 $x $y
             if {$net in $local} {
                 vwire metal2 $x $y $ty $stub_width
@@ -671,6 +668,20 @@ proc resistor_block {cell columns segments y0 start} {
         }
     }
     return [expr {$ring_y2 + 0.3}]
+}
+
+# Tell whether an end of a group, taken across its unit to a track on the given side,
+# would meet another end of that unit
+proc crossing_blocked {terminals group side} {
+    foreach terminal $group {
+        lassign $terminal net x y end row
+        if {$end == $side} { continue }
+        foreach other $terminals {
+            lassign $other other_net other_x other_y other_end other_row
+            if {$other_row == $row && $other_end == $side && abs($other_x - $x) < 0.01} { return 1 }
+        }
+    }
+    return 0
 }
 
 # Name the node after unit k of a string, or nothing for an unlabelled inner node
