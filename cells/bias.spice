@@ -27,8 +27,8 @@ xmsi2 nc sd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 
 *
 * ---- OTA: LVT PMOS pair, NMOS mirror load, NMOS second stage, Miller C with poly nulling R ----
 xmtl tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail current Ic (PTAT unit W/L), short l is fine for a tail
-xminp o1 vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ input + (vref); LVT for tail headroom at 1.62 V/-40 C, 200 um2 for offset, n-well at vdd keeps Cgb off the tail
-xminm dm sense tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ input - (sense); matched to xminp
+xminp o1 vref tail vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ input + (vref); standard V_T (A_VT 5.9 against 13.9 mV um for LVT) for offset, and its higher V_SG keeps the pair saturated at ff/125 C, 1.62 V; 200 um2, n-well at vdd
+xminm dm sense tail vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ input - (sense); matched to xminp
 xmldo o1 dm vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, 32 um2; W/L=0.5 keeps Vgs low so the pair stays saturated at ff/125 C
 xmldd dm dm vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load diode, matched to xmldo
 xmnc og o1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ second stage: 2 Ic at the load current density (W/L 4x) for low systematic offset
@@ -49,44 +49,60 @@ xmran tbn pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6.72 nf=1 ad=0.1218 as=0.1
 xmtip bsn tbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bsn inverter
 xmtin bsn tbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bsn inverter
 *
-* ---- I_T mirror: follower drain current into a PMOS diode of two half-units; the swing and level outputs are m I_T + k I_PTAT ----
-xmpd1 pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I_T diode half-unit 1/2; l=4 for ratio accuracy, W/L=1/8 keeps pt above force at ss/1.62 V
-xmpd2 pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I_T diode half-unit 2/2
-xmswt_0 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 1/15
-xmswt_1 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 2/15
-xmswt_2 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 3/15
-xmswt_3 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 4/15
-xmswt_4 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 5/15
-xmswt_5 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 6/15
-xmswt_6 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 7/15
-xmswt_7 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 8/15
-xmswt_8 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 9/15
-xmswt_9 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 10/15
-xmswt_10 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 11/15
-xmswt_11 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 12/15
-xmswt_12 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 13/15
-xmswt_13 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 14/15
-xmswt_14 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing I_T half-unit 15/15
-xmswp_0 swc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing PTAT half-unit 1/2
-xmswp_1 swc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iswing PTAT half-unit 2/2
+* ---- I_T mirror: follower drain current into a diode of two half-units built from 18 devices, as much gate area as the swing outputs; iswing and ilevel are m I_T + k I_PTAT ----
+xmpd0_0 pd0a pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I_T diode string 1/6 of six, three in series per string so the diode is two half-units with 288 um2 of gate
+xmpd0_1 pd0b pt pd0a vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd0_2 pt pt pd0b vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd1_0 pd1a pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd1_1 pd1b pt pd1a vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd1_2 pt pt pd1b vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd2_0 pd2a pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd2_1 pd2b pt pd2a vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd2_2 pt pt pd2b vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd3_0 pd3a pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd3_1 pd3b pt pd3a vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd3_2 pt pt pd3b vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd4_0 pd4a pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd4_1 pd4b pt pd4a vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd4_2 pt pt pd4b vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd5_0 pd5a pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd5_1 pd5b pt pd5a vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd5_2 pt pt pd5b vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmswt_0 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 1/15; w=2 l=8 (16 um2, W/L 1/4), eight times the old area for the spread of m; W/L 1/4 keeps the follower out of deep triode at ss/1.62 V, code 0
+xmswt_1 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 2/15
+xmswt_2 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 3/15
+xmswt_3 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 4/15
+xmswt_4 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 5/15
+xmswt_5 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 6/15
+xmswt_6 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 7/15
+xmswt_7 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 8/15
+xmswt_8 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 9/15
+xmswt_9 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 10/15
+xmswt_10 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 11/15
+xmswt_11 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 12/15
+xmswt_12 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 13/15
+xmswt_13 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 14/15
+xmswt_14 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 15/15
+xmswp_0 swc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ iswing PTAT half-unit 1/2; w=1 l=8, half the W/L of the PTAT unit
+xmswp_1 swc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ iswing PTAT half-unit 2/2
 xmswc iswing pcas swc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, keeps the outputs' V_SD off the supply
-xmlvt_0 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 1/15
-xmlvt_1 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 2/15
-xmlvt_2 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 3/15
-xmlvt_3 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 4/15
-xmlvt_4 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 5/15
-xmlvt_5 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 6/15
-xmlvt_6 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 7/15
-xmlvt_7 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 8/15
-xmlvt_8 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 9/15
-xmlvt_9 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 10/15
-xmlvt_10 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 11/15
-xmlvt_11 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 12/15
-xmlvt_12 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 13/15
-xmlvt_13 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 14/15
-xmlvt_14 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel I_T half-unit 15/15
-xmlvp_0 lvc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel PTAT half-unit 1/2
-xmlvp_1 lvc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ilevel PTAT half-unit 2/2
+xmlvt_0 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 1/15; w=2 l=8 (16 um2, W/L 1/4), eight times the old area for the spread of m; W/L 1/4 keeps the follower out of deep triode at ss/1.62 V, code 0
+xmlvt_1 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 2/15
+xmlvt_2 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 3/15
+xmlvt_3 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 4/15
+xmlvt_4 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 5/15
+xmlvt_5 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 6/15
+xmlvt_6 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 7/15
+xmlvt_7 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 8/15
+xmlvt_8 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 9/15
+xmlvt_9 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 10/15
+xmlvt_10 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 11/15
+xmlvt_11 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 12/15
+xmlvt_12 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 13/15
+xmlvt_13 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 14/15
+xmlvt_14 lvc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 15/15
+xmlvp_0 lvc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ilevel PTAT half-unit 1/2; w=1 l=8, half the W/L of the PTAT unit
+xmlvp_1 lvc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ilevel PTAT half-unit 2/2
 xmlvc ilevel pcas lvc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, keeps the outputs' V_SD off the supply
 xmpcd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode gate diode, narrow and long so the output units keep 0.3 V at 1.62 V
 xmpcs pcas nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ic into the cascode gate diode, a copy of xmn1
@@ -104,7 +120,7 @@ xmbp_1 bpc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.
 xmbpc ibuf pcas bpc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode of the ibuf outputs
 *
 * ---- flag: (I_T/2 copy > Ic/8) AND (boost off), then a current-starved delay and two inverters ----
-xmcfp cmpf pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I_T/2 copy (one half-unit)
+xmcfp cmpf pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I_T/2 copy (one half-unit)
 xmcfn cmpf nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold Ic/8 (W/L 1/8 of xmn1): trips at 15 to 40 % of the final I_T over corners and codes
 xccf cmpf vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF hold: keeps cmpf low (not settled) during the supply ramp
 xmyp1 fy cmpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay node pull-up while I_T is low
