@@ -123,6 +123,15 @@ xmbpc ibuf pcas bpc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16
 xmcfp cmpf pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I_T/2 copy (one half-unit)
 xmcfn cmpf nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold Ic/8 (W/L 1/8 of xmn1): trips at 15 to 40 % of the final I_T over corners and codes
 xccf cmpf vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF hold: keeps cmpf low (not settled) during the supply ramp
+*
+* ---- I_T mirror kick: pull pt down with about 4 Ic until the I_T copy trips cmpf, because I_T alone slews the 288 um2 diode and its outputs for microseconds ----
+xmkip ckn cmpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkin ckn cmpf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmksw pt ckn kk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkl0 kk nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kick current, four copies of xmn1
+xmkl1 kk nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkl2 kk nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkl3 kk nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmyp1 fy cmpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay node pull-up while I_T is low
 xmyp2 fy bsn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay node pull-up while the tail boost is on
 xmyn1 fy cmpf yd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay discharge enable (I_T in range)
