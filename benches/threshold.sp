@@ -40,6 +40,7 @@ set num_threads=1
 save v(cap) v(vr) v(vrt) v(vmid) v(pb) v(xcore.dummy) v(xcore.xthreshold.tail)
 set corner = $temp
 set first = 1
+let runs = 0
 
 * The corner's temperature first, then the other two of -40, 27 and 125 C
 foreach temperature $temp -40 27 125
@@ -108,6 +109,8 @@ foreach temperature $temp -40 27 125
     echo "delay_down_1u_ns = $&delay"
     echo "delay_up_5u_ns = $&delayup"
     echo "delay_down_5u_ns = $&delaydown"
+    echo "delay_5u_ns = $&delayup"
+    echo "delay_5u_ns = $&delaydown"
     let delay = (vrup10 - up10) * 1e9
     echo "delay_up_10u_ns = $&delay"
     let delay = (vrdown10 - down10) * 1e9
@@ -149,20 +152,25 @@ foreach temperature $temp -40 27 125
     echo "switch_leakage_pct = $&leak"
   end
   set first = 0
+  let runs = runs + 1
 end
 
-* Drift of V_HYST and of the 5 uA delays at -40 and 125 C against 27 C
-let drift = 100 * ($hystCold / $hystRoom - 1)
-echo "hysteresis_drift_pct = $&drift"
-let drift = 100 * ($hystHot / $hystRoom - 1)
-echo "hysteresis_drift_pct = $&drift"
-let drift = $upCold - $upRoom
-echo "delay_drift_ns = $&drift"
-let drift = $downCold - $downRoom
-echo "delay_drift_ns = $&drift"
-let drift = $upHot - $upRoom
-echo "delay_drift_ns = $&drift"
-let drift = $downHot - $downRoom
-echo "delay_drift_ns = $&drift"
+* Drift of V_HYST and of the 5 uA delays at -40 and 125 C against 27 C, once all three ran
+if runs < 3
+  echo "threshold: $&runs temperature run, drift not printed"
+else
+  let drift = 100 * ($hystCold / $hystRoom - 1)
+  echo "hysteresis_drift_pct = $&drift"
+  let drift = 100 * ($hystHot / $hystRoom - 1)
+  echo "hysteresis_drift_pct = $&drift"
+  let drift = $upCold - $upRoom
+  echo "delay_drift_ns = $&drift"
+  let drift = $downCold - $downRoom
+  echo "delay_drift_ns = $&drift"
+  let drift = $upHot - $upRoom
+  echo "delay_drift_ns = $&drift"
+  let drift = $downHot - $downRoom
+  echo "delay_drift_ns = $&drift"
+end
 .endc
 .end

@@ -125,7 +125,9 @@ proc model::parameters {} {
     variable mirror_figures
     variable delay_figures
 
-    set threshold [simulate [block_deck threshold.sp threshold] $threshold_figures]
+    # Run the threshold deck at the corner's temperature alone, since the model needs no drift
+    set threshold [simulate [block_deck threshold.sp threshold \
+        [list {^foreach temperature } {foreach temperature $temp}]] $threshold_figures]
     report threshold $threshold $threshold_figures
     set upper [dict get $threshold upper_v]
     set lower [dict get $threshold lower_v]
