@@ -70,45 +70,54 @@ xrrep43 rep42 rep43 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrrep44 rep43 ilevel vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10    $ 0.2 pF holds vmid against the steering edges
 
-* Error amplifier tail, four times the ireg feed
+* Error amplifier tail, one copy of the ireg feed
 xmtd ireg ireg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt1 etail ireg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ four copies, about 1.9 uA
-xmt2 etail ireg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt3 etail ireg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt4 etail ireg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt1 etail ireg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 0.5 uA, so the zero gm/C_c sits well under the crossover
 
-* Error pair: vrt on the far side, so the reference side carries the pass current scaled down by the mirror
-xmea vdd vrt etail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ weak inversion, gm sets the regulator bandwidth
-xmeb gate_out ilevel etail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmed gate_out gate_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ diode, the pass device copies it about 24 times
+* Error pair, vrt on the mirror side so that a rise of vrt lifts the pass gate
+xmea emirror vrt etail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ weak inversion, long for gain and a small offset
+xmeb gate_out ilevel etail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmla emirror emirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ wide, so the output side stays saturated at the 0.28 V pass gate drive of ff and 125 C
+xmlb gate_out emirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Pass device into vload, and its hold capacitor
-xmpass1 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 24 units of the diode, V_SD under 0.2 V at ss and 1.62 V
-xmpass2 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass3 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass4 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass5 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass6 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass7 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass8 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass9 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass10 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass11 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass12 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass13 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass14 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass15 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass16 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass17 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass18 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass19 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass20 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass21 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass22 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass23 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpass24 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcload1 vload vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25    $ 3.7 pF in all sets the dominant pole
-xcload2 vload vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcload3 vload vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcrt vrt vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15    $ 0.45 pF on vrt, with R_top a filter on the edges
+* Pass device into vload
+xmpass1 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 24 units in weak inversion keep V_SD above V_dsat at ss, -40 C and 1.62 V
+xmpass2 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass3 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass4 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass5 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass6 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass7 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass8 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass9 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass10 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass11 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass12 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass13 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass14 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass15 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass16 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass17 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass18 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass19 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass20 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass21 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass22 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass23 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpass24 vload gate_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Miller capacitor from vrt to the amplifier output
+xcc vrt gate_out sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4    $ 1 pF, dominant pole at the gate
+
+* Hold capacitor on vrt
+* The core pulls charge out of vrt at each edge within a few ns, far faster than the loop, so the
+* step is set by this capacitor. None is placed on vload, where its pole with R_top would cost phase margin.
+xcrt1 vrt vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4    $ 8 pF in eight plates
+xcrt2 vrt vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcrt3 vrt vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcrt4 vrt vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcrt5 vrt vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcrt6 vrt vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcrt7 vrt vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcrt8 vrt vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 .ends level
