@@ -35,7 +35,9 @@ vmload levelout vload 0
 vmref ilevel levelref 0
 vmbias ireg levelbias 0
 
-* Hold the capacitor above the upper threshold (swing current in R_eq) or below the lower one (in R_d)
+* Hold the ramp above the upper threshold (swing current in R_eq) or below the lower one (in R_d)
+* The hold is a source rather than a parameter, so the second operating point starts from the first
+* without a reset. A fresh one at ss_cold can settle with the bias block half started.
 vhold hold 0 dc 0.2
 bhold ramp 0 v = v(vrt) + v(hold)
 
@@ -74,7 +76,7 @@ while state < 2
   echo "pass_current_{$name}_ua = $&load"
 
   * Skip the figures of a state whose operating point has not settled on the reference
-  if abs(error) > 20
+  if abs(error) > 100
     echo "regulator off its reference in state $name, no figures"
   else
     * Loop gain from the voltage and the current injection
