@@ -26,7 +26,7 @@ cload out 0 0.2p
 rsteer steer 0 1meg
 
 * Drive the capacitor plate through 1 kOhm: a slow triangle, then ramps of I_C/C at 1, 5 and 10 uA
-.param low=0.3 high=1.6 settle=4u slow=6u
+.param low=0.3 high=1.6 settle=7u slow=6u
 .param t1={settle+2*slow} ramp1={(high-low)/0.5e6} ramp5={(high-low)/2.5e6} ramp10={(high-low)/5e6}
 .param t2={t1+1u+2*ramp1+1u} t3={t2+2*ramp5+1u}
 vdrive drive 0 pwl(0 {low} {settle} {low} {settle+slow} {high} {t1} {low}
@@ -50,26 +50,26 @@ foreach temperature $temp -40 27 125
     end
   end
   option temp = $temperature
-  tran 0.5n 27u 0 0.5n
+  tran 0.5n 30u 0 0.5n
 
   * Levels of V_r below the lower and above the upper threshold
-  meas tran vrhigh find v(vr) at=3.9u
-  meas tran vrlow find v(vr) at=9.9u
+  meas tran vrhigh find v(vr) at=6.9u
+  meas tran vrlow find v(vr) at=12.9u
   let swing = vrhigh - vrlow
   let mid = (vrhigh + vrlow) / 2
 
   * Static thresholds from the slow triangle
-  meas tran tupper when v(vr)=mid fall=1 from=4u to=10u
+  meas tran tupper when v(vr)=mid fall=1 from=7u to=13u
   meas tran upper find v(cap) at=tupper
-  meas tran tlower when v(vr)=mid rise=1 from=10u to=16u
+  meas tran tlower when v(vr)=mid rise=1 from=13u to=19u
   meas tran lower find v(cap) at=tlower
   let hyst = upper - lower
 
   * One-way delays at 5 uA, from the static threshold to V_r crossing V_mid
-  meas tran up5 when v(cap)=upper rise=1 from=23.2u to=24.22u
-  meas tran vrup5 when v(vr)=v(vmid) fall=1 from=23.2u to=24.22u
-  meas tran down5 when v(cap)=lower fall=1 from=24.22u to=25.24u
-  meas tran vrdown5 when v(vr)=v(vmid) rise=1 from=24.22u to=25.24u
+  meas tran up5 when v(cap)=upper rise=1 from=26.2u to=27.22u
+  meas tran vrup5 when v(vr)=v(vmid) fall=1 from=26.2u to=27.22u
+  meas tran down5 when v(cap)=lower fall=1 from=27.22u to=28.24u
+  meas tran vrdown5 when v(vr)=v(vmid) rise=1 from=27.22u to=28.24u
   let delayup = (vrup5 - up5) * 1e9
   let delaydown = (vrdown5 - down5) * 1e9
 
@@ -82,12 +82,12 @@ foreach temperature $temp -40 27 125
     echo "overdrive_share_pct = $&share"
 
     * Lowest tail voltage, reached at the lower threshold
-    meas tran tailmin min v(xcore.xthreshold.tail) from=4u to=16u
+    meas tran tailmin min v(xcore.xthreshold.tail) from=7u to=19u
     echo "fold_tail_v = $&tailmin"
 
     * V_DS of M2 at the upper fold, where V_r has left its top by 1% of the swing, in U_T
     let leaving = vrhigh - 0.01 * swing
-    meas tran tfold when v(vr)=leaving fall=1 from=4u to=10u
+    meas tran tfold when v(vr)=leaving fall=1 from=7u to=13u
     meas tran foldpb find v(pb) at=tfold
     meas tran foldtail find v(xcore.xthreshold.tail) at=tfold
     let thermal = 1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19
@@ -95,14 +95,14 @@ foreach temperature $temp -40 27 125
     echo "decision_headroom_ut = $&headroom"
 
     * One-way delays at 1 and 10 uA
-    meas tran up1 when v(cap)=upper rise=1 from=17u to=20.6u
-    meas tran vrup1 when v(vr)=v(vmid) fall=1 from=17u to=20.6u
-    meas tran down1 when v(cap)=lower fall=1 from=20.6u to=23.2u
-    meas tran vrdown1 when v(vr)=v(vmid) rise=1 from=20.6u to=23.2u
-    meas tran up10 when v(cap)=upper rise=1 from=25.24u to=26u
-    meas tran vrup10 when v(vr)=v(vmid) fall=1 from=25.24u to=26u
-    meas tran down10 when v(cap)=lower fall=1 from=26u to=26.76u
-    meas tran vrdown10 when v(vr)=v(vmid) rise=1 from=26u to=26.76u
+    meas tran up1 when v(cap)=upper rise=1 from=20u to=23.6u
+    meas tran vrup1 when v(vr)=v(vmid) fall=1 from=20u to=23.6u
+    meas tran down1 when v(cap)=lower fall=1 from=23.6u to=26.2u
+    meas tran vrdown1 when v(vr)=v(vmid) rise=1 from=23.6u to=26.2u
+    meas tran up10 when v(cap)=upper rise=1 from=28.24u to=29u
+    meas tran vrup10 when v(vr)=v(vmid) fall=1 from=28.24u to=29u
+    meas tran down10 when v(cap)=lower fall=1 from=29u to=29.76u
+    meas tran vrdown10 when v(vr)=v(vmid) rise=1 from=29u to=29.76u
     let delay = (vrup1 - up1) * 1e9
     echo "delay_up_1u_ns = $&delay"
     let delay = (vrdown1 - down1) * 1e9
@@ -117,8 +117,8 @@ foreach temperature $temp -40 27 125
     echo "delay_down_10u_ns = $&delay"
 
     * V_rt step over the fast ramps
-    meas tran vrtmax max v(vrt) from=17u to=26.76u
-    meas tran vrtmin min v(vrt) from=17u to=26.76u
+    meas tran vrtmax max v(vrt) from=20u to=29.76u
+    meas tran vrtmin min v(vrt) from=20u to=29.76u
     let step = (vrtmax - vrtmin) * 1e3
     echo "vrt_step_mv = $&step"
   end
@@ -142,12 +142,12 @@ foreach temperature $temp -40 27 125
 
   * Current of each off switch at 125 C, share of the swing current
   if $temperature = 125
-    meas tran vrtop find v(vrt) at=3.9u
-    meas tran dummytop find v(xcore.dummy) at=3.9u
-    meas tran vrtbottom find v(vrt) at=9.9u
+    meas tran vrtop find v(vrt) at=6.9u
+    meas tran dummytop find v(xcore.dummy) at=6.9u
+    meas tran vrtbottom find v(vrt) at=12.9u
     let leak = 100 * (vrtop - vrhigh) / (vrtop - dummytop + vrtop - vrhigh)
     echo "switch_leakage_pct = $&leak"
-    meas tran dummybottom find v(xcore.dummy) at=9.9u
+    meas tran dummybottom find v(xcore.dummy) at=12.9u
     let leak = 100 * (vrtbottom - dummybottom) / (vrtbottom - dummybottom + vrtbottom - vrlow)
     echo "switch_leakage_pct = $&leak"
   end

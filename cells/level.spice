@@ -3,7 +3,7 @@
 .subckt level vdd vss vrt vload vmid vlow ilevel ireg gate_out gate_in
 
 * Replica of the lower threshold, the tail saturation voltage and M2 at its density
-xrsat1 vss sat1 vss sky130_fd_pr__res_high_po w=1.41 l=9.2  $ 18 units, about 0.18 V at the level current
+xrsat1 vss sat1 vss sky130_fd_pr__res_high_po w=1.41 l=9.2  $ 10 units, about 0.1 V, the least that keeps vrt under the supply at ss, 1.62 V, code 0
 xrsat2 sat1 sat2 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrsat3 sat2 sat3 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrsat4 sat3 sat4 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
@@ -12,15 +12,7 @@ xrsat6 sat5 sat6 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrsat7 sat6 sat7 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrsat8 sat7 sat8 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrsat9 sat8 sat9 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrsat10 sat9 sat10 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrsat11 sat10 sat11 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrsat12 sat11 sat12 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrsat13 sat12 sat13 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrsat14 sat13 sat14 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrsat15 sat14 sat15 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrsat16 sat15 sat16 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrsat17 sat16 sat17 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrsat18 sat17 rsrc vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrsat10 sat9 rsrc vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xmrep vlow vlow rsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ M2 unit at about its current at the lower fold
 
 * Swing replica, A R_eq units fed with I_sw/A at the top, so vrt sits one swing above vlow at every code
@@ -45,10 +37,10 @@ xrrep18 rep17 rep18 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrrep19 rep18 rep19 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrrep20 rep19 rep20 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrrep21 rep20 rep21 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrrep22 rep21 vmid vss sky130_fd_pr__res_high_po w=1.41 l=9.2  $ vmid halfway up the swing
-xrrep23 vmid rep23 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrrep24 rep23 rep24 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrrep25 rep24 rep25 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep22 rep21 rep22 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep23 rep22 rep23 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep24 rep23 vmid vss sky130_fd_pr__res_high_po w=1.41 l=9.2  $ vmid two units above half the swing, for the input mirror's room under M5
+xrrep25 vmid rep25 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrrep26 rep25 rep26 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrrep27 rep26 rep27 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrrep28 rep27 rep28 vss sky130_fd_pr__res_high_po w=1.41 l=9.2

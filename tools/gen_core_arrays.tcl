@@ -7,7 +7,7 @@ set stringUnits 200
 set tapBase 137
 set codes 64
 set eqUnits 11
-set topUnits 5
+set topUnits 3
 set ptatUnits 60
 set delayUnits 1
 set narrowW 0.35
