@@ -6,16 +6,16 @@
 set transistors {
     xmtd     nfet_01v8      2    2    1  itail  itail  vss
     xmtail   nfet_01v8      8    2    4  tail   itail  vss
-    xm1      nfet_01v8_lvt  4    0.5  2  pa     ramp   tail
-    xm2      nfet_01v8_lvt  4    0.5  2  pb     vr     tail
+    xm1      nfet_01v8_lvt  4    0.25 2  pa     ramp   tail
+    xm2      nfet_01v8_lvt  4    0.25 2  pb     vr     tail
     xm9      nfet_01v8      2    0.15 2  vr     pb     sw
     xm10     nfet_01v8      2    0.15 2  dummy  pa     sw
     xmfd     nfet_01v8      16   8    4  fx     fgate  vss
     xmfo     nfet_01v8      64   8    16 fy     fgate  vss
     xmfc     nfet_01v8      2    0.5  1  fgate  iswing fx
     xmfco    nfet_01v8      8    0.5  4  sw     iswing fy
-    xm5      nfet_01v8_lvt  2    0.5  2  ramp   vmid   steer
-    xm6      nfet_01v8_lvt  2    0.5  2  chg    vr     steer
+    xm5      nfet_01v8_lvt  4    0.5  2  ramp   vmid   steer
+    xm6      nfet_01v8_lvt  4    0.5  2  chg    vr     steer
     xm7      pfet_01v8_lvt  8    2    2  chg    chg    vdd
     xm8      pfet_01v8_lvt  8    2    2  ramp   chg    vdd
     xmpre    nfet_01v8      0.42 0.15 1  cap    flag   vlow
@@ -43,14 +43,14 @@ set unit_resistor {w 1.41 l 9.2}
 set strings {
     bias   200  vss   force
     ptat    60  vss   rptat
-    dummy   11  vrt   dummy
-    eq      11  vrt   vr
-    top      5  vload vrt
+    dummy   12  vrt   dummy
+    eq      12  vrt   vr
+    top      3  vload vrt
 }
 # R_s sets an absolute delay, not a ratio, so it stays out of the centroid and takes the
 # first places of the chain, nearest the ramp and capacitor spines
 set edge_strings {
-    delay    3  ramp  cap
+    delay    1  ramp  cap
 }
 set array_rows 5
 set tap_first 137
