@@ -65,7 +65,7 @@ test deck-1.1 {inner probes take the flattened names on an extracted core} -setu
     set text [bench::read_text [model::block_deck threshold.sp threshold_flat]]
     list [regexp {v\(xcore\.xthreshold_tail\)} $text] [regexp {xcore\.xthreshold\.tail} $text] \
         [regexp {cells/kavrelaxcco\.spice} $text] [lindex [split $text \n] 0]
-} -result {1 0 0 {* Threshold circuit: static thresholds, one-way delays and the V_r0 step}}
+} -result {1 0 0 {* Threshold circuit: static thresholds, one-way delays, their drift with temperature and the V_rt step}}
 
 test deck-1.2 {inner probes keep their names on the schematic} -setup {
     set env(SIGNOFF_NETLIST) $hierarchical
@@ -81,6 +81,14 @@ test deck-1.3 {the parameter line is replaced exactly once} -setup {
         [list {^\.param centre=} ".param centre=0.95 low=0.7 high=1.2"]]]
     list [regexp -all -line {^\.param centre=0\.95 low=0\.7 high=1\.2$} $text] \
         [regexp -all -line {^\.param centre=0\.90} $text]
+} -result {1 0}
+
+test deck-1.5 {the model runs the threshold deck at the corner's temperature alone} -setup {
+    set env(SIGNOFF_NETLIST) $hierarchical
+} -body {
+    set text [bench::read_text [model::block_deck threshold.sp threshold_corner $model::threshold_replace]]
+    list [regexp -all -line {^foreach temperature \$temp$} $text] \
+        [regexp -all -line {^foreach temperature .*-40} $text]
 } -result {1 0}
 
 test deck-1.4 {a pattern that matches no line is refused} -setup {

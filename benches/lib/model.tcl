@@ -18,6 +18,8 @@ namespace eval model {
     variable mirror_figures {ratio_up_1u ratio_down_1u ratio_up_5u ratio_down_5u
         ratio_up_10u ratio_down_10u r_s_ohm cap_pf vr_step_v state_change_pct
         vin_1u_v vin_5u_v vin_10u_v}
+    # Run the threshold deck at the corner's temperature alone, since the model needs no drift
+    variable threshold_replace {{^foreach temperature } {foreach temperature $temp}}
     variable delay_figures {delay_up_1u_ns delay_down_1u_ns delay_up_5u_ns delay_down_5u_ns
         delay_up_10u_ns delay_down_10u_ns ratio_up_1u ratio_down_1u ratio_up_5u ratio_down_5u
         ratio_up_10u ratio_down_10u}
@@ -122,12 +124,11 @@ proc model::slope_voltage {v_od v_sw} {
 proc model::parameters {} {
     variable sensor_shunt
     variable threshold_figures
+    variable threshold_replace
     variable mirror_figures
     variable delay_figures
 
-    # Run the threshold deck at the corner's temperature alone, since the model needs no drift
-    set threshold [simulate [block_deck threshold.sp threshold \
-        [list {^foreach temperature } {foreach temperature $temp}]] $threshold_figures]
+    set threshold [simulate [block_deck threshold.sp threshold $threshold_replace] $threshold_figures]
     report threshold $threshold $threshold_figures
     set upper [dict get $threshold upper_v]
     set lower [dict get $threshold lower_v]
