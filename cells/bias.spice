@@ -68,40 +68,38 @@ xmpd4_2 pt pt pd4b vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4
 xmpd5_0 pd5a pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpd5_1 pd5b pt pd5a vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpd5_2 pt pt pd5b vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmswt_0 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 1/15; w=2 l=8 (16 um2, W/L 1/4), eight times the old area for the spread of m; W/L 1/4 keeps the follower out of deep triode at ss/1.62 V, code 0
-xmswt_1 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 2/15
-xmswt_2 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 3/15
-xmswt_3 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 4/15
-xmswt_4 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 5/15
-xmswt_5 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 6/15
-xmswt_6 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 7/15
-xmswt_7 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 8/15
-xmswt_8 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 9/15
-xmswt_9 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 10/15
-xmswt_10 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 11/15
-xmswt_11 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 12/15
-xmswt_12 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 13/15
-xmswt_13 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 14/15
-xmswt_14 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 15/15
+xmswt_0 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 1/14; w=2 l=8 (16 um2, W/L 1/4), eight times the old area for the spread of m; W/L 1/4 keeps the follower out of deep triode at ss/1.62 V, code 0
+xmswt_1 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 2/14
+xmswt_2 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 3/14
+xmswt_3 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 4/14
+xmswt_4 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 5/14
+xmswt_5 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 6/14
+xmswt_6 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 7/14
+xmswt_7 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 8/14
+xmswt_8 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 9/14
+xmswt_9 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 10/14
+xmswt_10 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 11/14
+xmswt_11 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 12/14
+xmswt_12 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 13/14
+xmswt_13 swc pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ iswing I_T half-unit 14/14
 xmswp_0 swc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ iswing PTAT half-unit 1/3; w=1 l=8, half the W/L of the PTAT unit
 xmswp_1 swc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ iswing PTAT half-unit 2/3
 xmswp_2 swc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ iswing PTAT half-unit 3/3
 xmswc iswing pcas swc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, keeps the outputs' V_SD off the supply
-xmlvt_0 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 1/15, no cascode: ilevel only sets the common level of vrt and needs the room at 1.62 V; w=2 l=8 (16 um2, W/L 1/4), eight times the old area for the spread of m; W/L 1/4 keeps the follower out of deep triode at ss/1.62 V, code 0
-xmlvt_1 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 2/15
-xmlvt_2 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 3/15
-xmlvt_3 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 4/15
-xmlvt_4 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 5/15
-xmlvt_5 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 6/15
-xmlvt_6 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 7/15
-xmlvt_7 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 8/15
-xmlvt_8 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 9/15
-xmlvt_9 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 10/15
-xmlvt_10 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 11/15
-xmlvt_11 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 12/15
-xmlvt_12 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 13/15
-xmlvt_13 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 14/15
-xmlvt_14 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 15/15
+xmlvt_0 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 1/14, no cascode: ilevel only sets the common level of vrt and needs the room at 1.62 V; w=2 l=8 (16 um2, W/L 1/4), eight times the old area for the spread of m; W/L 1/4 keeps the follower out of deep triode at ss/1.62 V, code 0
+xmlvt_1 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 2/14
+xmlvt_2 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 3/14
+xmlvt_3 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 4/14
+xmlvt_4 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 5/14
+xmlvt_5 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 6/14
+xmlvt_6 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 7/14
+xmlvt_7 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 8/14
+xmlvt_8 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 9/14
+xmlvt_9 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 10/14
+xmlvt_10 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 11/14
+xmlvt_11 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 12/14
+xmlvt_12 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 13/14
+xmlvt_13 ilevel pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ilevel I_T half-unit 14/14
 xmlvp_0 ilevel pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ilevel PTAT half-unit 1/3; w=1 l=8, half the W/L of the PTAT unit
 xmlvp_1 ilevel pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ilevel PTAT half-unit 2/3
 xmlvp_2 ilevel pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ilevel PTAT half-unit 3/3

@@ -16,7 +16,7 @@ xrsat10 sat9 rsrc vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xmrep vlow vlow rsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ M2 unit at about its current at the lower fold
 
 * Swing replica, A R_eq units fed with I_sw/A at the top, so vrt sits one swing above vlow at every code
-xrrep1 vlow rep1 vss sky130_fd_pr__res_high_po w=1.41 l=9.2  $ 48 units, four times R_eq, carry a quarter of I_sw
+xrrep1 vlow rep1 vss sky130_fd_pr__res_high_po w=1.41 l=9.2  $ 44 units, four times R_eq, carry a quarter of I_sw
 xrrep2 rep1 rep2 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrrep3 rep2 rep3 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrrep4 rep3 rep4 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
@@ -39,10 +39,10 @@ xrrep20 rep19 rep20 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrrep21 rep20 rep21 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrrep22 rep21 rep22 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrrep23 rep22 rep23 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrrep24 rep23 rep24 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrrep25 rep24 rep25 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrrep26 rep25 vmid vss sky130_fd_pr__res_high_po w=1.41 l=9.2  $ vmid two units above half the swing, for the input mirror's room under M5
-xrrep27 vmid rep27 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep24 rep23 vmid vss sky130_fd_pr__res_high_po w=1.41 l=9.2  $ vmid two units above half the swing, for the input mirror's room under M5
+xrrep25 vmid rep25 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep26 rep25 rep26 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep27 rep26 rep27 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrrep28 rep27 rep28 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrrep29 rep28 rep29 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrrep30 rep29 rep30 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
@@ -59,11 +59,7 @@ xrrep40 rep39 rep40 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrrep41 rep40 rep41 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrrep42 rep41 rep42 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xrrep43 rep42 rep43 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrrep44 rep43 rep44 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrrep45 rep44 rep45 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrrep46 rep45 rep46 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrrep47 rep46 rep47 vss sky130_fd_pr__res_high_po w=1.41 l=9.2
-xrrep48 rep47 ilevel vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+xrrep44 rep43 ilevel vss sky130_fd_pr__res_high_po w=1.41 l=9.2
 xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10    $ 0.2 pF holds vmid against the steering edges
 
 * Error amplifier tail, one copy of the ireg feed

@@ -43,8 +43,8 @@ set unit_resistor {w 1.41 l 9.2}
 set strings {
     bias   200  vss   force
     ptat    60  vss   rptat
-    dummy   12  vrt   dummy
-    eq      12  vrt   vr
+    dummy   11  vrt   dummy
+    eq      11  vrt   vr
     top      3  vload vrt
 }
 # R_s sets an absolute delay, not a ratio, so it stays out of the centroid and takes the

@@ -6,7 +6,7 @@ set unitL 9.2
 set stringUnits 200
 set tapBase 137
 set codes 64
-set eqUnits 12
+set eqUnits 11
 set topUnits 3
 set ptatUnits 60
 set delayUnits 1
