@@ -33,8 +33,8 @@ set rows {
     tail       vss  {- xmtail xmtail xmtd xmtail xmtail -}
     mirror     vdd  {- xm7 xm8 xm8 xm7 -}
     steer      vss  {- xm5 xm6 xm6 xm5 -}
-    pair       vss  {- xm1 xm2 xm2 xm1 -}
     switch     vss  {- xm9 xm10 xm10 xm9 -}
+    pair       vss  {- xm1 xm2 xm2 xm1 -}
 }
 
 # Resistor strings of resistor_array.spice, outermost first: units, first and last net.
@@ -43,8 +43,8 @@ set unit_resistor {w 1.41 l 9.2}
 set strings {
     bias   200  vss   force
     ptat    60  vss   rptat
-    dummy   12  vrt   dummy
-    eq      12  vrt   vr
+    eq      12  vr    vrt
+    dummy   12  dummy vrt
     top      3  vload vrt
 }
 # R_s sets an absolute delay, not a ratio, so it stays out of the centroid and takes the
@@ -59,8 +59,8 @@ set tap_count 63
 # Narrow strings, the first two matched to each other
 set narrow_resistor {w 0.35 l 9.2}
 set narrow_strings {
-    loada    7  vload  pa
-    loadb    7  vload  pb
+    loada    7  pa     vload
+    loadb    7  pb     vload
     fold     5  iswing fgate
 }
 set narrow_rows 1
@@ -73,15 +73,18 @@ set track_pitch 1.0
 set track_width 0.4
 set stub_width 0.28
 set spine_pitch 1.6
-set spine_width 0.6
+set spine_width 0.4
 set strap_width 0.6
 set channel_margin 0.7
 set block_gap 4.0
+set spine_gap 2.0
 set ring_clearance 1.5
 set quiet {vss vdd}
 # Their capacitance sets the switching delay, so their spines lie nearest the blocks and
 # a vss shield parts their tracks from any other signal but a steady bias net
-set critical {pa pb vr}
+set critical {vr pa pb}
+# Nets of the threshold loop and the steering reversal, whose spines come next
+set fast {dummy chg sw tail ramp}
 set steady {vrt vload iswing fgate itail vmid vlow flag}
 # The kit's resistor generator spaces array units by these amounts
 set resistor_space_x 0.48
@@ -786,7 +789,7 @@ proc piece_orders {pieces} {
 
 # Chain the strings, each whole or cut in two and the pieces in any order. Keep the chain
 # whose first two strings have the nearest centroids, then the one nearest the array
-# centre, then the one of fewest pieces, with every middle node local. The last ends of
+# centre, then the one of fewest pieces, with every middle node local. The first ends of
 # the first two strings must leave on opposite sides, so that their tracks do not run
 # side by side.
 proc matched_segments {strings columns start rows} {
@@ -804,15 +807,15 @@ proc matched_segments {strings columns start rows} {
         set options $grown
     }
     set matched [list [lindex $strings 0] [lindex $strings 4]]
-    set last_a [lindex $strings 3]
-    set last_b [lindex $strings 7]
+    set first_a [lindex $strings 2]
+    set first_b [lindex $strings 6]
     set centre_x [expr {($columns - 1) / 2.0}]
     set centre_y [expr {($rows - 1) / 2.0}]
     set best {}
     foreach option $options {
         foreach segments [piece_orders $option] {
             lassign [chain_centroids $segments $columns $start] centroids local sides
-            if {!$local || [dict get $sides $last_a] eq [dict get $sides $last_b]} { continue }
+            if {!$local || [dict get $sides $first_a] eq [dict get $sides $first_b]} { continue }
             lassign [dict get $centroids [lindex $matched 0]] ax ay
             lassign [dict get $centroids [lindex $matched 1]] bx by
             set cost [list [format %.6f [expr {hypot($ax - $bx, $ay - $by)}]] \
@@ -848,8 +851,8 @@ set segments [concat [lmap {string units first last} $edge_strings { list $strin
     [nested_segments $strings $splits]]
 set y [resistor_block $unit_cell $columns $segments $y $start]
 
-# Spines, one vertical wire a net left of the blocks, the critical nets nearest the blocks
-# and then the longest.
+# Spines, one vertical wire a net left of the blocks, the critical and fast nets nearest
+# the blocks and then the longest.
 # A net on a single track needs none: its track ends at the edge of the blocks,
 # labelled there if it is a port.
 puts "core: wiring spines"
@@ -868,8 +871,8 @@ foreach net [lsort [array names levels]] {
     if {$net in $quiet} { lappend supplies $entry } else { lappend signals $entry }
 }
 set signals [lmap entry [lsort -real -decreasing -index 1 $signals] { lindex $entry 0 }]
-set signals [concat [lmap net $critical { if {$net ni $signals} continue; set net }] \
-    [lmap net $signals { if {$net in $critical} continue; set net }]]
+set signals [concat [lmap net [concat $critical $fast] { if {$net ni $signals} continue; set net }] \
+    [lmap net $signals { if {$net in $critical || $net in $fast} continue; set net }]]
 set supplies [lmap entry [lsort -real -decreasing -index 1 $supplies] { lindex $entry 0 }]
 
 # Put a quiet spine between every two signal spines, or else a shield tied to vss at
@@ -889,7 +892,7 @@ foreach net $signals {
 }
 set columns [concat $columns $supplies]
 set spine_nets [lsearch -all -inline -not -exact $columns {}]
-set x [expr {-$block_gap}]
+set x [expr {-$spine_gap}]
 set shields {}
 foreach net $columns index [lsearch -all $columns *] {
     if {$net eq ""} {
