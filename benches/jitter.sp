@@ -32,8 +32,8 @@ bhold ramp 0 v = v(vlow) - 0.2
 
 .control
 op
-let swing = v(vrt) - v(vlow)
-echo "vr_swing_v = $&swing"
+let level = v(vr)
+echo "vr_high_v = $&level"
 * Start at 1 MHz, since slower noise moves the frequency rather than single periods
 noise v(vr) isens dec 20 1meg 10g
 * ngspice integrates noise to volts rms unless sqrnoise is set
