@@ -33,7 +33,7 @@ xmldo o1 dm vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58
 xmldd dm dm vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load diode, matched to xmldo
 xmnc og o1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ second stage: 2 Ic at the load current density (W/L 4x) for low systematic offset
 xmpc og pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second-stage current source 2 Ic (W/L twice the PTAT unit)
-xccc og cz sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ Miller capacitor 0.58 pF: loop crossover 0.7 to 1.3 MHz, 69 degrees at ff_hot with the 22 itail units on pt
+xccc og cz sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ Miller capacitor 0.72 pF: loop crossover 0.6 to 1.1 MHz, 68 degrees at ff_hot with the 18-device I_T diode and 28 output units on pt
 xrz0 cz rz1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ nulling resistor segment 1/5, 250 kOhm total; poly tracks R_PTAT (and so 1/gm of the second stage) over corners
 xrz1 rz1 rz2 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ nulling resistor segment 2/5, 250 kOhm total; poly tracks R_PTAT (and so 1/gm of the second stage) over corners
 xrz2 rz2 rz3 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ nulling resistor segment 3/5, 250 kOhm total; poly tracks R_PTAT (and so 1/gm of the second stage) over corners
