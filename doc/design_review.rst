@@ -7,7 +7,8 @@ the PDK model files, and reported faults they could show with a failing case. No
 was simulated in that review. The plan was then revised, and the circuits follow the
 revised plan. A second reading of the revised plan raised four more cases (S1 to S4),
 which were then checked by the shortest simulation that shows each. The plan's second
-cut of the threshold circuit had its own review (C1 to C5, third group below).
+cut of the threshold circuit had its own review (C1 to C5, third group below), and so did
+its third cut (T1 to T5) and the third cut as built (U1 to U6).
 
 A later change to the second cut, a swing current steered by a switch pair, had a review
 of its own with the specification and the changed plan. Its findings were that the swing
@@ -19,7 +20,10 @@ kept, so they are not repeated here.
 
 The last column names the run that covers each finding and what it gave. "whole run" is
 the CI run of 2026-12-25 (``make test``) named in the README, which simulates the extracted
-core with the other blocks as schematics, at tt, ss_cold and ff_hot. "sim at tt" is
+core with the other blocks as schematics, at tt, ss_cold and ff_hot. For the groups of
+the second cut and before, it is the run of commit 9f94dde; for T and U it is the run of
+the third cut named in the README. "trial run" is the clean-clone run of commit 1bfa68e,
+the first whole run of the third cut. "sim at tt" is
 ``signoff sim signoff/kavrelaxcco.toml BENCH --corner tt``. Figures of the first cut are
 marked so; they come from the first cut's whole run on the schematic.
 
@@ -326,3 +330,117 @@ applied, run with ``signoff sim`` at tt.
      - minor
      - The error budget in the datasheet carries the quantization.
      - trimsweep record, and trimmed_gain in the whole run.
+
+Third cut of the threshold circuit
+----------------------------------
+
+The plan's third cut steers a DC swing current whole into R_eq or a dummy and decides with
+a resistor-loaded pair. A reviewer who had no part in that section read it with the
+specification, the locked limits, the second cut's netlists, datasheet and design failures
+record, and worked each case by hand. Nothing was simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A one-way delay of 2 ns cannot be reached: with at least 18 fF on pb the passage
+       through the fold takes about 4 ns at 5 uA, and it grows by 0.5 ns at 125 C.
+     - serious
+     - core_delay at 4 ns one way, the 2 ns kept as the aim; delay_drift ±0.5 ns.
+     - core_delay and threshold_delay, whole run: up to 9.1 ns rising on the extracted
+       core, open (best figure on the schematic 4.0 ns at tt). delay_drift: -1.08 to
+       +1.37 ns, open.
+   * - T2
+     - With its loads on V_rt, M2 has 0.03 V at the upper fold at ff, 125 C.
+     - serious
+     - Loads on V_load above V_rt; decision_headroom of at least 5 U_T; the pass device's
+       room at ss_cold, code 0 shown.
+     - decision_headroom, whole run: 6.3 U_T at ff_hot, met; pass_headroom (headroom):
+       0.20 V at ss_cold, met.
+   * - T3
+     - A PMOS ratio folded 1:1 draws the swing current twice, 63 to 67 uA in all.
+     - serious
+     - The gain A is an NMOS fold (16 output units over 4), so I_sw is drawn once.
+     - supply_current, sweep at tt in the whole run: 45.1 uA against 60 uA, met.
+   * - T4
+     - V_od is 10.6% of the swing at tt and 14.6% at ff, 125 C, and a PTAT share equal to
+       V_od leaves V_HYST +0.7% / -0.4% over temperature.
+     - moderate
+     - overdrive_share at 15%, the PTAT share sized for equal V_HYST at both ends.
+     - overdrive_share, whole run: 25.1 to 33.9%, open; hysteresis_drift: -5.3% at
+       ff_hot, 125 C, open (design failures record, "Overdrive share" and "Hysteresis
+       drift at ff_hot").
+   * - T5
+     - The swing's supply term (0.26% from 1.62 to 1.98 V) misses the 0.2% of
+       swing_supply.
+     - moderate
+     - Regulated cascodes on the outputs that feed the fold.
+     - Not built: the fold input moves 0.1 to 0.3 mV over the supply, so the plain
+       cascodes hold. swing_supply, whole run: 0.054 to 0.075%, met.
+
+Third cut as built
+------------------
+
+The third cut as built departs from the plan in the level block (a replica string that
+sets vrt one swing above the lower-threshold level at every code, a Miller-compensated
+regulator with 8 pF on vrt), the self-biased cascode of the fold, the output buffer and the
+sizes. One reviewer who had no part in it read only the specification and a description
+of the circuit as built, worked these cases by hand and with single-device operating
+points on the kit. No block or loop was simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Against schematic delays of 4 and 1.5 ns, two R_s units take 19.2 ns a period,
+       which lifts f at 10 uA by 9.4% and gives 0.93% of nonlinearity.
+     - moderate
+     - On the extracted core the delays are larger, so one R_s unit is kept; two units
+       drive ss_cold below zero net delay, which the trim refuses.
+     - switching_delay, whole run: +2.4 to +9.2 ns, open; nonlinearity 0.21 to 1.21%,
+       met.
+   * - U2
+     - The trim step in gain reaches 0.79% at code 0, more than 0.6%.
+     - moderate
+     - None. The specification's step row judges R_bias (0.59%), and the code choice
+       keeps the trimmed gain inside ±0.75%.
+     - trim_step 0.594%, trimmed_gain, and trimmed_gain_mismatch with all 30 samples
+       from -0.28 to +0.59%, whole run, met.
+   * - U3
+     - The decision tail is in triode at the lower threshold (about 0.1 V), so I_t
+       differs between the two thresholds.
+     - moderate
+     - None in this change: vlow has no room at ss_cold, code 0.
+     - fold_tail_headroom, whole run: 0.125 V at ss_cold, open; tail_headroom 0.116 V,
+       open.
+   * - U4
+     - At 125 C the PTAT I_t R_L of 0.73 V puts M2 in triode at the upper threshold, so
+       the overdrive term moves with temperature.
+     - moderate
+     - A tail current that does not grow as T. Not built.
+     - hysteresis_drift, whole run: -5.3% at ff_hot, open; drift at ff_hot within
+       -0.03 to +1.90%, met there.
+   * - U5
+     - At 125 C and 10 uA, code 63, M5 still carries 2.2% of I_C while it should be off.
+     - minor
+     - Wider M5/M6 would add gate capacitance on vr. Not built.
+     - drift and duty_cycle at ff_hot, whole run: within ±2% and 52.4 to 52.8%, met.
+   * - U6
+     - The supply budget counts the ilevel feed twice and the buffer at 3 uA instead of
+       4.5 uA.
+     - minor
+     - The budget is replaced by the measured figure.
+     - supply_current, whole run: 45.1 uA at tt.
+

@@ -4,11 +4,162 @@ Design failures
 Each entry is a failure met while the converter was designed, with its cause and the fix
 that went in, or the attempts made where the row is still missed. A figure names the run
 that made it. "sim at tt" is ``signoff sim signoff/kavrelaxcco.toml BENCH --corner tt``;
-"whole run" is the ``make test`` run named in the README, on the extracted core. Figures of
-the second cut before the core was drawn are from the schematic core without wire loads.
+"whole run" is the ``make test`` run named in the README, on the extracted core; "trial
+run" is the clean-clone ``.ci/run`` of commit 1bfa68e, the first whole run of the third
+cut. "schematic deck at 27 C" is the threshold deck run by ngspice alone on the schematic
+core at the corner's process, at one temperature, with the kit's library.
 
 Open
 ----
+
+Drift at 5 uA, ss_cold at 125 C and 1.62 V
+   The trimmed gain at 5 uA moves by -2.0008% at ss_cold, 125 C and 1.62 V (drift, trial
+   run), against ±2%. The other eleven points lie from -1.24% to +1.90%. Cause: at the
+   slow corner the frequency falls with temperature by about 3% over the range, and the
+   charge mirror M7/M8 adds about +0.7% from 1.62 to 1.98 V, because M8 sees the supply on
+   its V_SD while its diode M7 does not. Attempts:
+
+   1. Three PTAT half-units in the swing feed instead of two: V_HYST drift at tt went
+      from +1.01% / -2.04% to +0.96% / -1.29% at -40 / 125 C (threshold, sim at tt,
+      schematic); the drift bench then gave -0.58% to +1.74% at tt (sim at tt).
+   2. M7/M8 at w = 12, l = 3 for a smaller supply term: -2.76% at ss_cold, 125 C, 1.62 V
+      and +1.25% at ff_hot, 125 C, 1.98 V (drift, sims at those points on a copy), while
+      the delay grew by 3.2 ns and the untrimmed gain at tt moved from -0.8% to -7.2%
+      (convert, sim at tt on the copy). Not kept.
+
+   A cascode on M8 does not fit above the upper threshold at 1.62 V. The row stays
+   pending.
+
+Headroom window at ss_cold and 1.62 V
+   At ss, -40 C and 1.62 V the stack of vlow, the swing at code 0, R_top and the pass
+   device fills the supply, while vlow must also lift the decision tail and, through
+   vmid, the steering node. The trial run gives tail_headroom 0.116 V (ss_cold) and
+   0.126 V (tt) against 0.15 V, fold_tail_headroom 0.125 V at ss_cold against 0.15 V and
+   steering_headroom 0.205 to 0.237 V against 0.3 V; pass_headroom keeps 0.204 V.
+   Attempts (headroom, sims at ss_cold):
+
+   1. 18 units of rsat under the replica diode: steering 0.228 V, tail 0.139 V, and at
+      code 0 vrt could not reach its reference, so the regulator ran out of room.
+   2. 25 units of rsat: steering 0.305 V, but vrt sat 0.22 V under its reference at
+      code 0, the ilevel output left saturation and the tail fell to 0.088 V.
+   3. 10 units of rsat, R_top of three units, vmid two units above half the swing and
+      M5/M6 at w = 4: the figures above, with the pass device at 0.10 to 0.20 V.
+
+   The window is empty at ss_cold with these devices. The rows stay pending.
+
+Fold headroom during a crossing
+   fold_headroom (0.059 to 0.086 V) and fold_cascode_headroom (0.022 to 0.052 V) miss
+   0.1 V in the trial run. The least values come from the point where the plate sits at
+   V_r, so that both switches conduct and the switch node sw falls. Attempt: one unit
+   less of R_top and R_eq of 11 units; the steady states keep 0.12 V and more (headroom
+   points of the trial run). The row stays pending.
+
+V_rt step
+   vrt moves by 3.7 to 12.3 mV while the ramps cross the thresholds on the extracted core
+   (threshold, trial run), against 3.4 mV. On the schematic it was 2.7 mV at tt.
+   Attempts:
+
+   1. 0.45 pF on vrt and 3.7 pF on vload: 18.5 mV at tt (threshold, sim at tt,
+      schematic).
+   2. 8 pF on vrt and none on vload: 2.7 mV at tt and 3.7 mV at ff_hot on the schematic,
+      then 3.7 to 12.3 mV on the extracted core, where the wiring on vr (31 fF) and
+      dummy (26 fF) no longer match.
+
+Overdrive share
+   (I_sw R_eq - V_HYST)/(I_sw R_eq) is 25.1 to 33.9% (threshold, trial run) against 15%.
+   Cause: the plan's 10% assumes a switch pair that steers whole at once. The switch pair
+   in strong inversion and the decision pair in moderate inversion give a peak loop gain
+   of only 7.7 to 13 (open-loop DC sweep of the threshold cell at tt, schematic), so the
+   folds sit 34 to 45 mV inside V_r. Attempts (schematic deck at 27 C, tt; share, rising
+   and falling delay at 5 uA):
+
+   1. M9/M10 at w = 16: 22.5%, 6.9 and 4.0 ns.
+   2. M1/M2 at w = 16, l = 0.5: 23.5%, 7.3 and 5.2 ns.
+   3. Both wide (M1/M2 16/0.5, M9/M10 8/0.25): 18.6%, 8.5 and 5.3 ns.
+
+   Every step that cuts the share adds capacitance to vr, pa and pb and lengthens the
+   delay, which the binding rows weigh more. M1/M2 at w = 4, l = 0.25 with M9/M10 at
+   w = 2 are built (26.4%, 4.0 and 1.2 ns on that deck).
+
+Hysteresis drift at ff_hot
+   V_HYST falls by 5.3% from 27 to 125 C at the ff process (threshold, trial run),
+   against ±0.5%; tt and ss_cold stay within -0.4% to +0.9%. Cause: I_t R_L is PTAT and
+   reaches 0.73 V at 125 C, more than R_top's lift and M2's V_GS allow, so M2 is in
+   triode at the upper fold and the pair starts to share the tail long before V_rt.
+   Attempts: two and three PTAT half-units in the swing feed (see the drift entry), and
+   R_top of five units (decision headroom 8.8 U_T at ff_hot, schematic deck at 125 C),
+   which cost the pass device its room at ss_cold. A tail current that does not grow as T
+   (I_T copies) was found by the review (U4) and is not built.
+
+Delay drift
+   Each one-way delay at 5 uA moves by -1.08 to +1.37 ns from 27 C to -40 and 125 C
+   (threshold, trial run), against ±0.5 ns. The rising and falling delays move in
+   opposite directions: at tt on the schematic they go from 3.69 / 1.77 ns at -40 C to
+   4.66 / 0.79 ns at 125 C, so their sum, which sets the period, stays within 0.03 ns.
+   The row judges each direction. No attempt beyond the sizing above.
+
+One-way delay on the extracted core
+   The rising delay at 5 uA is 8 to 9 ns on the extracted core (threshold, trial run)
+   against 4 ns, and 4.0 to 4.7 ns on the schematic. Cause: wiring capacitance on vr, pa,
+   pb and the tail doubles the fold's time constants. Attempts:
+
+   1. I_t doubled with R_L of four units: 4.1 ns rising on the schematic deck at 27 C,
+      against 4.7 ns, for 7.5 uA more supply current. Not kept.
+   2. M1/M2 at w = 2, l = 0.15: 3.6 ns rising, but an overdrive share of 31.5%. Not kept.
+   3. The vr, pa and pb spines next to the blocks and the switch row below the pair:
+      vr from 39.7 to 30.8 fF, pa 18.4 to 16.0 fF, chg 34.7 to 22.9 fF (extraction);
+      the untrimmed gain at tt moved from -3.1% to -0.8% (convert, sims at tt).
+
+   switching_delay (2.4 to 9.2 ns net of one R_s unit) and core_delay follow it.
+
+Switching delay net of R_s
+   One R_s unit leaves 2.4 ns (ss_cold), 5.3 ns (tt) and 9.2 ns (ff_hot) a half period
+   (convert, trial run), against ±4 ns. Attempts (convert, sims on the extracted core):
+
+   1. Three units: -18.2 ns at tt (schematic).
+   2. Two units: -3.8 ns at tt, -8.6 ns at ss_cold and +2.4 ns at ff_hot, but f(8)/f(2)
+      then exceeds 4 at ss_cold (4.25), which the trim procedure refuses as a negative
+      delay.
+   3. One unit: the figures above, with nonlinearity 0.21 to 1.21% (sweep, trial run).
+
+Regulator impedance above its crossover
+   vrt shows 4.4 to 5.3 kOhm near 2 MHz (follower, trial run) against 155 Ohm. There only
+   the pass device's gm of about 0.33 mS holds the node until the 8 pF takes over.
+   Attempts: the current-mode first regulator (13.7 kOhm at tt); more amplifier current
+   with a smaller capacitor (phase margin 34 degrees); source degeneration of the
+   amplifier (1 kHz impedance 92 to 168 Ohm at ff_hot). The load on vrt is DC, and the
+   V_rt step row carries what the edges do.
+
+Model bench at ff_hot
+   The model bench fails at ff_hot (model_agreement not measured, trial run): the delay
+   bench gives -206 ns for the falling delay at 1 uA and +579 ns for the rising one, while
+   its 5 and 10 uA figures are sound (6.6 to 13.8 ns). The threshold deck reads -3.2 ns
+   for the falling delay at 1 uA at ff_hot, because the slow triangle's own delay biases
+   the static threshold, and the delay bench places its turning levels from those
+   figures. Attempts (model, sims at ff_hot):
+
+   1. The delay bench's first segment started 4 us later, in case vrt was still
+      settling: -206.4 ns.
+   2. Turning levels no closer to the thresholds than zero delay: -206.4 ns.
+   3. Turning levels at least 3 ns of ramp past the thresholds: -206.5 ns.
+
+   The cause is not found yet. At tt and ss_cold the model agrees with the transistors
+   within -0.62% and -0.63% (trial run). The row stays pending at ff_hot.
+
+Swing spread with mismatch
+   The swing I_sw R_eq spreads by 0.85% (sigma over mean, 10 samples, headroom, trial run)
+   against 0.65%. Attempts (headroom, sims at tt with 10 samples): the first bias outputs
+   2.79%; mirror units of 16 um², an 18-device I_T diode and a standard-V_T OTA pair
+   0.656%; three PTAT half-units and an uncascoded ilevel output 0.83%. The PTAT source
+   (xmp1, 4 um²) and the OTA load mirror carry the rest. Every one of the 30 mismatch
+   samples trims to within -0.28 to +0.59% in the same run.
+
+Second cut, replaced by the third cut
+-------------------------------------
+
+These entries record the second cut's open rows and their attempts. The third cut
+replaced that threshold circuit, so their figures are history.
+
 
 Switching delay spread over the corners
    The extra time of each half period (switching_delay) is 15.8 ns at tt, 3.2 ns at
@@ -137,16 +288,26 @@ Swing current steered by a switch pair (withdrawn)
    of the design review) showed the same, and a leak of 6% to 11% of I_sw through the off
    switch at 125 C. The mirror circuit was kept.
 
-missing_cap_plate is a listed miss
-   The planted fault draws and netlists three timing-capacitor plates in place of four.
+missing_cap_plate was a listed miss
+   With the second cut, the planted fault draws and netlists three timing-capacitor plates in place of four.
    The untrimmed gain error at tt moves from -0.6% to +13.7% (convert, sim at tt on the
    patched copy), inside the +-18% of function_typical, so no row fails. The capacitor
    is a quarter smaller, but the delay and R_s terms do not scale with it, so the slope
-   rises by less than a third. The function rows are as wide as the trim reach, so a
-   row that caught this fault would have to be tighter than the specification.
+   rises by less than a third. With the third cut the same patch gives +24.1% (convert,
+   sim at tt on a patched copy), and function_typical catches it.
 
 Fixed
 -----
+
+Bias loop phase margin at ff_hot
+   58.7 degrees at code 0 (loop, trial run) against 60, after the I_T diode grew to 18
+   devices and the outputs to 28 units on pt. Fix: the Miller capacitor from 0.58 to
+   0.72 pF, 68.3 degrees (loop, sim at ff_hot).
+
+vrt too slow for the threshold bench
+   With 8 pF on vrt the regulator slews about 0.3 V/us at ss_cold, and the threshold bench
+   sampled the swing at 3.9 us while vrt settled at 5.3 us (swing 0.109 V). Fix: the bench
+   settles for 7 us.
 
 Rise placed before its window
    The first whole run after the trim and drift decks were changed to step the sensor
