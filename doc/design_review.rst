@@ -375,7 +375,7 @@ record, and worked each case by hand. Nothing was simulated in that review.
      - overdrive_share at 15%, the PTAT share sized for equal V_HYST at both ends.
      - overdrive_share, whole run: 25.1 to 33.9%, open; hysteresis_drift: -5.3% at
        ff_hot, 125 C, open (design failures record, "Overdrive share" and "Hysteresis
-       drift at ff_hot").
+       drift when hot").
    * - T5
      - The swing's supply term (0.26% from 1.62 to 1.98 V) misses the 0.2% of
        swing_supply.

@@ -81,9 +81,10 @@ Overdrive share
    delay, which the binding rows weigh more. M1/M2 at w = 4, l = 0.25 with M9/M10 at
    w = 2 are built (26.4%, 4.0 and 1.2 ns on that deck).
 
-Hysteresis drift at ff_hot
-   V_HYST falls by 5.3% from 27 to 125 C at the ff process (threshold, trial run),
-   against ±0.5%; tt and ss_cold stay within -0.4% to +0.9%. Cause: I_t R_L is PTAT and
+Hysteresis drift when hot
+   V_HYST falls by 5.3% from 27 to 125 C at the ff process and by 2.7% at tt (threshold,
+   trial run), against ±0.5%; ss_cold stays within -0.62% to -0.45%, and -40 C gives up
+   to +0.9%. Cause: I_t R_L is PTAT and
    reaches 0.73 V at 125 C, more than R_top's lift and M2's V_GS allow, so M2 is in
    triode at the upper fold and the pair starts to share the tail long before V_rt.
    Attempts: two and three PTAT half-units in the swing feed (see the drift entry), and
@@ -130,21 +131,11 @@ Regulator impedance above its crossover
    amplifier (1 kHz impedance 92 to 168 Ohm at ff_hot). The load on vrt is DC, and the
    V_rt step row carries what the edges do.
 
-Model bench at ff_hot
-   The model bench fails at ff_hot (model_agreement not measured, trial run): the delay
-   bench gives -206 ns for the falling delay at 1 uA and +579 ns for the rising one, while
-   its 5 and 10 uA figures are sound (6.6 to 13.8 ns). The threshold deck reads -3.2 ns
-   for the falling delay at 1 uA at ff_hot, because the slow triangle's own delay biases
-   the static threshold, and the delay bench places its turning levels from those
-   figures. Attempts (model, sims at ff_hot):
-
-   1. The delay bench's first segment started 4 us later, in case vrt was still
-      settling: -206.4 ns.
-   2. Turning levels no closer to the thresholds than zero delay: -206.4 ns.
-   3. Turning levels at least 3 ns of ramp past the thresholds: -206.5 ns.
-
-   The cause is not found yet. At tt and ss_cold the model agrees with the transistors
-   within -0.62% and -0.63% (trial run). The row stays pending at ff_hot.
+Model agreement at ff_hot
+   The model runs 1.02% slow against the transistors at 5 uA at ff_hot (model, sim at
+   ff_hot), against ±1%; tt gives -0.66%. Until the fix below, the model bench failed at
+   ff_hot altogether (see "Delay bench turned on the threshold" under Fixed). No attempt
+   on the model itself yet. The row stays pending.
 
 Swing spread with mismatch
    The swing I_sw R_eq spreads by 0.85% (sigma over mean, 10 samples, headroom, trial run)
@@ -298,6 +289,17 @@ missing_cap_plate was a listed miss
 
 Fixed
 -----
+
+Delay bench turned on the threshold
+   The model bench failed at ff_hot in the trial run: the delay bench gave -206 ns for
+   the falling delay at 1 uA and +579 ns for the rising one. The threshold deck read
+   -3.2 ns for the falling delay at 1 uA at ff_hot, because the slow triangle's own delay
+   biases the static threshold, and the delay bench placed its turning level from that
+   figure, so the sensed ramp turned about 1 mV past the threshold. Starting the first
+   segment 4 us later, or turning at no less than zero or 3 ns of delay, changed nothing
+   (-206.4 ns each, model, sims at ff_hot). Fix: the plate turns at least 5 mV of sensed
+   ramp past each static threshold; the bench then gives 3.7 ns falling and 28.9 ns rising
+   at 1 uA (delay deck rerun at ff_hot).
 
 Bias loop phase margin at ff_hot
    58.7 degrees at code 0 (loop, trial run) against 60, after the I_T diode grew to 18

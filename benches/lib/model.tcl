@@ -155,8 +155,13 @@ proc model::parameters {} {
         set discharge [expr {[dict get $mirror ratio_down_${current}u] * $current * 1e-6}]
         set rising [expr {$charge / $capacitance}]
         set falling [expr {$discharge / $capacitance}]
-        set top [expr {$upper - $r_s * $charge + $rising * [dict get $threshold delay_up_${current}u_ns] * 1e-9}]
-        set bottom [expr {$lower + $r_s * $discharge - $falling * [dict get $threshold delay_down_${current}u_ns] * 1e-9}]
+        # Turn the plate at least 5 mV of sensed ramp past each static threshold. A one-way
+        # delay near or below zero, which the slow triangle can read at 1 uA when hot, would
+        # turn the sensed ramp on the threshold itself, and the state might not flip.
+        set over_up [expr {max(0.005, $rising * [dict get $threshold delay_up_${current}u_ns] * 1e-9)}]
+        set over_down [expr {max(0.005, $falling * [dict get $threshold delay_down_${current}u_ns] * 1e-9)}]
+        set top [expr {$upper - $r_s * $charge + $over_up}]
+        set bottom [expr {$lower + $r_s * $discharge - $over_down}]
         lappend replace "^\\.param su$current=" [format ".param su%d=%.6g sd%d=%.6g top%d=%.6g bottom%d=%.6g" \
             $current $rising $current $falling $current $top $current $bottom]
     }

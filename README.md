@@ -4,25 +4,26 @@ kavrelaxcco is a trimmed current-to-frequency converter for SKY130. It turns a s
 current of 1 to 10 uA into a square wave at a nominal 625 kHz/uA (6.25 MHz at full
 scale), from a 1.62 to 1.98 V supply over -40 to 125 C. It is a Piskarev multivibrator: a
 2 pF MIM capacitor is charged and discharged by the sensor current through a
-charge-steering pair, and a source-coupled threshold pair turns the ramp around at two
-levels V_HYST apart. V_HYST is set by reference-ratio hysteresis: the threshold current is
-V_REF/R_bias, a PMOS mirror of gain 4 drives it into R_eq, and the swing is a ratio of
-res_high_po unit counts times the 0.2 V reference. A 6-bit trim bus selects the R_bias tap.
+charge-steering pair, and a threshold circuit turns the ramp around at two levels V_HYST
+apart. V_HYST is set by reference-ratio hysteresis: a DC swing current
+I_sw = A (m I_T + k I_PTAT), with I_T = V_REF/R_bias, is steered whole by a switch pair into
+R_eq or into a dummy R_d, so the swing is a ratio of res_high_po unit counts times the
+0.2 V reference, plus a PTAT share that holds V_HYST over temperature. A resistor-loaded
+decision pair drives the switches. A 6-bit trim bus selects the R_bias tap.
 
-This is the second cut. The threshold circuit was redone after the first cut missed most
-binding rows: cascoded M3/M4 at one V_SD, a bleed that keeps them on through the lower
-fold, R_s in series with the timing capacitor against the switching delay, R_eq of 11
-units so that code 32 sits between the slow and fast corners, no PTAT share in the tail,
-and a V_r0 follower with a common-gate error amplifier. The core is drawn, passes DRC and
-LVS, and every bench of the converter simulates its extracted netlist; bias, level,
-tap_selector, input_mirror and output_buffer are not drawn yet and are simulated from
-their schematics. A Verilog-A model (`model/kavrelaxcco.va`) takes its parameters from
-block benches at each corner and agrees with the transistors on the gain at 5 uA; it
-carries the long linearity and trim-code sweeps. Twelve rows of the specification and of
-the project's own are still missed. Each is listed in `signoff/pending` with its best
-figure, and each that had three attempts has them in the project's design failures record
-(Design failures, section Open). The converter has no logic, so there is no logic bench
-and no OpenROAD flow.
+This is the third cut. The second cut's single source-coupled pair set only half of
+V_HYST by the ratio, and its delay of 11 to 43 ns a half period cancelled the rest over
+temperature; the third cut separates the swing, a DC current with its gain A in a large
+NMOS fold, from the decision. The core is drawn, passes DRC and LVS, and every bench of
+the converter simulates its extracted netlist; bias, level, tap_selector, input_mirror and
+output_buffer are not drawn yet and are simulated from their schematics. A Verilog-A model
+(`model/kavrelaxcco.va`) takes its parameters from block benches at each corner. Every
+binding row of the specification is met at every corner and mismatch sample except the
+drift at one point (ss_cold, 125 C, 1.62 V: -2.0008% against ±2%) and the model's
+agreement at ff_hot, where the delay bench fails; several of the project's own rows on the
+threshold circuit are still missed. Each miss is listed in `signoff/pending` with its best
+figure, and the project's design failures record (Design failures, section Open) gives
+the attempts.
 
 The datasheet (`doc/datasheet.rst`) is the user guide: pins, operating conditions, the
 trim procedure with a worked example, results at each corner, the error budget, the model
@@ -33,23 +34,24 @@ and the area.
 ```
               vref   trim5..0
                |        |
-        +------+--------+------------------------------+
-        | bias: Miller OTA, beta-multiplier source,     |
-        | NMOS follower into the R_bias string,         |
-        | cascoded tail output                          |
-        +--+-------------+-------------+----------------+
-           | sense/force | 11 I_T      | level bias
-        +--+-------------+-------------+----------------------------------+
-        | core (drawn)                                                    |
-        |  resistor_array (R_bias 200 units, R_PTAT 60, R_eq 11, R_s 3)   |
-        |  threshold (M1/M2, cascoded mirror gain 4 into R_eq, bleed)     |
-        |     --- pa, pb ---------------------------------------------+---+--> output_buffer --> out
-        |  steering (M5/M6, charge mirror M7/M8, precharge), 2 pF cap     |
-        +-----------------------------+-----------------------------------+
-        tap_selector (64-to-1 Kelvin tree), level (V_r0 replica, common-gate
-        error amplifier and source follower, V_mid), beside the core
-                                      | steer
-  iin --> input_mirror (1:1, self-biased cascode)
+        +------+--------+----------------------------------------+
+        | bias: Miller OTA, beta-multiplier source, NMOS follower |
+        | into the R_bias string; outputs m I_T + k I_PTAT        |
+        | (iswing, ilevel), PTAT feeds (itail, ireg, ibuf)        |
+        +--+-----------+-----------+-----------+------------------+
+           |sense/force| iswing    | itail     | ilevel, ireg
+        +--+-----------+-----------+-----------+-------------------------+
+        | core (drawn)                                                  |
+        |  resistor_array: R_bias 200, R_PTAT 60, R_eq 11, R_d 11,      |
+        |    R_top 3, R_s 1 (1.41 um units); R_L 2 x 7, fold 5 (narrow) |
+        |  threshold: decision pair M1/M2 with R_L loads from vload,    |
+        |    switch pair M9/M10 into R_eq / R_d, NMOS fold of gain 4    |
+        |     --- pa, pb -------------------------------------------+---+--> output_buffer --> out
+        |  steering (M5/M6, charge mirror M7/M8, precharge), 2 pF cap   |
+        +----------------------------+----------------------------------+
+        level beside the core: vlow and swing replica (vrt reference,  |
+        vmid), V_load regulator with 8 pF on vrt                       | steer
+  iin --> input_mirror (1:1, self-biased cascode) ---------------------+
 ```
 
 ## Ports
@@ -64,71 +66,40 @@ and the area.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 9f94dde on 2026-12-25 (the "whole run"
-below; 28 min 30 s on 8 cores). The core is simulated from its extracted netlist, the other
+Figures from `.ci/run` on a clean clone of commit RUNCOMMIT on 2026-12-25 (the "whole run"
+below; RUNTIME on 8 cores). The core is simulated from its extracted netlist, the other
 blocks from their schematics, so `signoff` labels every figure as a schematic one. The
 model rows compare the Verilog-A model, with parameters from block benches of the same
-run, against those transistors.
-Corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C) and ff_hot (ff,
-125 C, 1.98 V, low R and C).
+run, against those transistors. Corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V,
+high R and C) and ff_hot (ff, 125 C, 1.98 V, low R and C).
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| function_typical, untrimmed gain error at code 32 | ±18% | -0.57% | | | met |
-| function, the same at every corner | ±18% | -0.57% | +0.74% | -8.67% | met |
-| trimmed_gain, code found by the trim | ±0.75% | -0.21% (code 32) | -0.12% (code 36) | -0.07% (code 28) | met |
-| trimmed_gain_mismatch, 10 samples a corner | ±0.75% | 10 trimmed, -0.34 to +0.09% | 9 trimmed, -0.28 to +0.38%; sample 5 needs code 65.2 | 10 trimmed, -0.20 to +0.22% | missed |
-| drift, -40 and 125 C, 1.62 and 1.98 V | ±2% | -1.09 to +0.71% | -1.34 to +2.97% | -1.93 to -0.58% | missed at ss_cold, 125 C |
-| nonlinearity | ≤ 1.5% | 1.17% | 0.41% | 3.08% | missed at ff_hot |
-| duty_cycle, 1 and 10 uA | 45 to 55% | 48.4, 45.8% | 49.9, 48.5% | 46.1, 43.3% | missed at ff_hot |
-| phase_margin, codes 0 and 63 | ≥ 60 deg | 75.7, 83.5 | 80.2, 90.0 | 68.8, 73.4 | met |
-| startup | ≤ 5 us | 3.60 us | 4.05 us | 2.95 us | met |
-| bias_startup | ≤ 5 us | 1.61 us | 1.81 us | 1.08 us | met |
-| supply_current at 10 uA, less I_C | ≤ 60 uA | 52.7 uA | | | met |
-| trim_step | ≤ 0.6% | 0.592% | 0.593% | 0.594% | met |
-| trim_span, below and above | ≥ 18% | 18.9, 18.3% | 18.9, 18.3% | 18.9, 18.4% | met |
-| model_agreement, model against transistors at 5 uA, code 32 | ±1% | +0.45% | +0.57% | +0.46% | met |
-| jitter (stretch, estimate from .noise) | ≤ 500 ppm | 6,236 | 6,584 | 5,992 | missed |
-| model_nonlinearity (stretch), model at the five currents | ≤ 0.75% | 1.25% | 0.60% | 3.23% | missed at tt and ff_hot |
+RESULTS_TABLE_1
 
-The project adds rows of its own on the threshold circuit, the V_r0 follower and the
-threshold bench. The headroom rows are taken at code 0 and code 63, at the corner's supply
-and at 1.62 V, and give the least.
+The project adds rows of its own on the threshold circuit, the V_load regulator and the
+headroom of each stage. The headroom rows are taken at code 0 and code 63, at the corner's
+supply and at 1.62 V, and give the least.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| m2_headroom, V_DS of M2 | ≥ 0.2 V | 0.327 V | 0.164 V | 0.526 V | missed at ss_cold, code 0 |
-| tail_headroom | ≥ 0.15 V | 0.455 V | 0.448 V | 0.466 V | met |
-| m4_headroom, V_SD of M4 with V_r at its top | ≥ 0.2 V | 0.166 V | 0.152 V | 0.191 V | missed |
-| m4_cascode_headroom | ≥ 0.1 V | 0.134 V | 0.098 V | 0.166 V | missed at ss_cold |
-| steering_headroom, across the input mirror at 10 uA | ≥ 0.3 V | 0.365 V | 0.358 V | 0.377 V | met |
-| swing_supply, V_r swing from 1.62 to 1.98 V | ±0.2% | 1.42% | 1.47% | 1.78% | missed |
-| swing_mismatch, sigma over mean of the V_r swing, 10 samples | ≤ 0.65% | 4.19% | | | missed |
-| follower_phase_margin, R_eq current on and off | ≥ 60 deg | 74.9, 65.6 | 78.4, 69.9 | 71.0, 61.4 | met |
-| follower_impedance_low, at 1 kHz | ≤ 155 Ohm | 24, 48 | 36, 57 | 26, 56 | met |
-| follower_impedance, 1 kHz to 100 MHz | ≤ 155 Ohm | 4,444, 7,010 | 4,153, 6,632 | 4,964, 7,755 | missed |
-| switching_delay, extra time of each half period from the 2 and 8 uA periods | ≤ 4 ns | 15.8 ns | 3.2 ns | 32.0 ns | missed at tt and ff_hot |
-| vr0_step, V_r0 excursion while the ramps cross the thresholds | ≤ 3.4 mV | 55.8 mV | 66.0 mV | 47.6 mV | missed |
-| fold_tail_headroom, V_DS of the tail at the lower fold | ≥ 0.15 V | 0.192 V | 0.174 V | 0.219 V | met |
+RESULTS_TABLE_2
 
-Code 32 now lies between the slow and fast corners (codes 32, 36 and 28), and 29 of the 30
-mismatch samples trim to within 0.38%. The model agrees with the transistors to within
-0.6% at every corner. What is left is the spread of the switching delay
-over temperature and process (3 to 32 ns), which sets the nonlinearity and duty cycle at
-ff_hot and the drift at ss_cold; the headroom at code 0 at ss_cold; and the V_r0 follower,
-whose impedance above its crossover lets V_r0 step by tens of mV. The design failures
-record has the causes and attempts, and the design review (Design review) gives the findings
-with the run that covers each.
+Code 32 now lies between the slow and fast corners (untrimmed -6.8% at ss_cold and +10.0%
+at ff_hot on the extracted core), and all 30 mismatch samples trim to within -0.28 to
++0.59%. The switching delay no longer dominates the period, so the nonlinearity and duty
+cycle hold at ff_hot. What is left is the headroom window at ss_cold and 1.62 V, the
+decision pair in triode at the upper fold when hot (hysteresis drift at ff_hot and tt),
+and the wiring capacitance on vr, pa and pb, which doubles the fold's delay on the
+extracted core: the untrimmed gain at tt is -2.5% on the schematic core and -0.8% on the
+extracted one with R_eq of 11 units, but that small move comes from one R_s unit
+cancelling about half of a delay that grew from 5 to 14 ns a period. The design failures
+record has the causes and attempts, and the design review (Design review) gives the
+findings, T1 to T5 for the plan's third cut and U1 to U6 for the circuit as built, with
+the run that covers each.
 
-Three circuit faults are planted, each a patch that the run applies to a copy. Two are
-caught: input_mirror_length (the input mirror's output device at half length) and
-tail_units (four of the 22 repeated tail half-units left out, so V_HYST falls by 29%),
-which both fail function_typical. tail_units also moves the model, whose V_HYST comes
-from the threshold bench: on a patched copy at tt the model's untrimmed gain error goes
-from -0.65% to +14.8% while its agreement with the transistors stays at +0.35%. The
-third, missing_cap_plate, is a listed miss: with three capacitor plates instead of four
-the untrimmed gain error at tt moves to +13.7%, inside the ±18% of function_typical,
-because the delay and R_s terms do not scale with the capacitor.
+Three circuit faults are planted, each a patch that the run applies to a copy, and all
+three are caught by function_typical: input_mirror_length (the input mirror's output
+device at half length), swing_feed_units (four of the 14 I_T half-units of the swing feed
+left out, so V_HYST falls by about a third; the model takes its V_HYST from the threshold
+bench, so the model moves too) and missing_cap_plate (three timing-capacitor plates in both
+views, +24.1% at tt on a patched copy).
 
 ## Using it
 
@@ -160,7 +131,9 @@ make -j 2 trimsweep    # all 64 codes at 2 and 8 uA: doc/results/trimsweep.csv a
 ```
 
 Each took 7 to 11 minutes with two model bench runs at once (2026-12-25). gnuplot draws the plots
-(Debian's gnuplot-nox); CI does not run these targets and does not install it.
+(Debian's gnuplot-nox); CI does not run these targets and does not install it. The
+committed results in doc/results were made with the second cut; the sweeps have not been
+run for the third cut, whose model bench fails at ff_hot (see signoff/pending).
 
 ### Drawing the core
 
@@ -176,51 +149,45 @@ make picture                                       # redraws doc/core_layout.png
 ```
 
 Every size and count is held in the tables at the top of the script (transistors, rows,
-resistor strings, capacitor plates), and the placement is derived from them. When a cell
-file is resized, you edit those tables to match, and the rows, channels and spines follow.
-A transistor of several units is drawn as that many nf=1 devices, which LVS adds back
-together.
+resistor strings, narrow strings, capacitor plates), and the placement is derived from
+them. When a cell file is resized, you edit those tables to match. A transistor of several
+units is drawn as that many nf=1 devices, and a group of parallel devices of one cell file
+(xmtail1..4, xmfd1..4, xmfo1..16) is one table entry, which LVS adds back together.
 
 | Block | Placement |
 |---|---|
-| Tail mirror xmtd1..4 and xmtail1..4, cascode-gate sink xmcs | one row, ABBA xmcs ABBA, a dummy at each end |
-| M1/M2, M5/M6, M7/M8 | one row each, two units a device in ABBA, dummies at the ends |
-| xm13, xm3 and xm4a..xm4d | one row, xm3 between two M4 units on each side, xm13 at the left end, dummies at the ends |
-| Cascodes xm3c and xm4ca..xm4cd | one row, xm3c between two cascodes on each side, dummies at the ends |
-| xmbleed, xmcb, xmpre | alone, each in its own row |
-| Resistor array | 274 units in 5 rows of 55 inside a frame of dummies and a substrate ring, with one more dummy in the last place. R_bias, R_PTAT and R_eq are split in halves around R_s, so all four share the array's centroid |
-| Timing capacitor | four plates in a 2 x 2 block, right of the transistor rows |
-
-The rows of the threshold circuit are stacked from the tail up (tail mirror, bleed, M1/M2, loads,
-cascodes, cascode-gate diode), so that pa, pb and the cascode nets stay short. The steering
-pair, the charge mirror and xmpre are placed above them, below the resistor array.
+| Swing fold xmfd (4 units) and xmfo (16 units) | four rows of `- fo fo fd fo fo -`, common centroid, dummies at the ends |
+| Fold cascodes xmfco, xmfc | one row, xmfc in the middle, dummies at the ends |
+| Decision tail xmtail and its diode xmtd | one row, the diode inside its tail units |
+| M7/M8, M5/M6, M9/M10, M1/M2 | one row each, ABBA with dummies; the switch row sits below the pair so that pa and pb share one channel |
+| xmpre | alone in its row |
+| Main array (1.41 um units) | R_bias, R_PTAT, R_d and R_eq split in halves around R_top at the centre, so all five share the array's centroid; R_s takes the first place of the chain next to the frame; dummies and a substrate ring |
+| Narrow array (0.35 um units) | R_L of pa and of pb interleaved with the fold resistor in one row, centroids 0.14 unit pitch apart; dummies and a substrate ring |
+| Timing capacitor | four plates in a 2 x 2 block, right of the fold rows |
 
 Each transistor row has a channel of third-metal tracks below it for drains, sources and
-body and one above it for gates. A body track is laid between a gate track of the row
-below and a drain or source track where both carry signals. The tracks run left to
-second-metal spines, one a net. Between every two signal spines there is a vss or vdd
-spine, or else a shield tied to vss at its foot. Coupling between the threshold nets (pa
-and pb above all) lengthens the switching delay far more than the same capacitance to a
-supply, so the shields are worth their width. The ends of the resistor strings have
-tracks of their own inside their row, except the middle nodes of R_eq and R_PTAT, whose
-two halves are joined on a short track beside the pads. The ports are labelled on the
-spines, or at the left edge of the blocks for a net of one track. The taps tap0 to tap62
-are labelled on the first-metal jumpers inside the array, where the tap selector must
-reach them from above.
+body and one above it for gates. The tracks run left to second-metal spines, one a net,
+vr, pa and pb nearest the blocks and then the other fast nets (dummy, chg, sw, tail,
+ramp). Between every two signal spines there is a vss or vdd spine, or else a shield tied
+to vss, and a vss track separates a pa, pb or vr track from any other signal track.
+Coupling between pa, pb and vr slows the decision far more than the same capacitance to a
+supply. The extracted wiring is 30.8 fF on vr, 26.0 fF on dummy and 16.0 and 15.3 fF on
+pa and pb (`signoff extract`, summed per net).
 
 ![Core layout](doc/core_layout.png)
 
-The core has one row of its own in `signoff/core.toml`, the one-way delay of the threshold
-bench at a ramp of 5 uA/C. The bench simulates the extracted core with the schematics of
-bias, level, tap_selector and output_buffer. Because those blocks are not drawn yet,
-signoff labels the figures as schematic ones and fails the row, so it stands in
-`signoff/pending`. Figures from the whole run:
+The core has one row of its own in `signoff/core.toml`, the one-way delays of the
+threshold bench at a ramp of 5 uA/C. The bench simulates the extracted core with the
+schematics of bias, level, tap_selector and output_buffer. Because those blocks are not
+drawn yet, signoff labels the figures as schematic ones and fails the row, so it stands
+in `signoff/pending`. The planted layout fault fold_cascode_gate draws the fold's output
+cascode with its gate on fgate, and LVS catches it. Figures from the whole run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| core_delay | ≤ 15 ns | 20.48 ns | 17.59 ns | 25.22 ns | missed, open |
+| core_delay, rising and falling | ≤ 4 ns | CD_TT | CD_SS | CD_FF | missed, open |
 
-The core's area is 32,255 um² (whole run).
+The core's area is AREA um² (whole run).
 
 ### Crossings
 
@@ -231,7 +198,9 @@ of CI. Its first run took 78 minutes on one thread (2026-12-25), 43 of them in t
 trim-law runs that ran long before that bench was corrected. The crossings record
 (Crossings) gives what each run printed, misses too. Every row missed at a crossing is one that the whole run
 misses as well, so it stands in `signoff/pending` already; the function row comes to
--15.9% at ff with high passives and +11.8% at ss with low passives, inside ±18%.
+-15.9% at ff with high passives and +11.8% at ss with low passives, inside ±18%. Those
+runs were made on the second cut and have not been repeated for the third, so the
+crossings record describes the second cut.
 
 ### Trimming
 
@@ -263,11 +232,11 @@ whole procedure in simulation.
 Magic, OpenVAF and the PDK, and runs `make test`, which draws the core and compiles the
 model first. `make test` runs the tcltest suite, then the sign-off of the converter with
 that of the core beside it, and its last line is 'N passed, N failed'. On a clean clone
-with 8 cores and an empty HOME it took 28 minutes 30 seconds of wall time (run of 2026-12-25, commit
-9f94dde). Nearly all of it is the converter's sign-off, whose trim and drift benches
-simulate the extracted core at every corner, sample and temperature. Each of their decks
-steps the sensor current within one transient, which took the run from 38 to about 31
-minutes, and starting the longest benches first and the core's run beside the
-converter's brought it under the 30 minutes that CI aims at.
+with 8 cores and an empty HOME it took RUNTIME of wall time (run of 2026-12-25, commit
+RUNCOMMIT). That is over the 30 minutes that CI aims at. Nearly all of it is the
+converter's sign-off: the trim and drift benches simulate the extracted core at every
+corner, sample and temperature, and the threshold bench now runs three temperatures at a
+0.5 ns step at each corner, in both configurations, for the drift rows of the threshold
+circuit.
 
 `signoff` is a tool this project needs. Only SIGNOFF PASS is signed off.
