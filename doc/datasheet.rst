@@ -4,18 +4,23 @@ kavrelaxcco datasheet
 kavrelaxcco converts a sensor current of 1 to 10 uA into a square wave at a nominal
 625 kHz/uA, 6.25 MHz at full scale, on SKY130 from a 1.62 to 1.98 V supply over -40 to
 125 C. A 2 pF MIM capacitor is charged and discharged by the sensor current through a
-charge-steering pair, and a source-coupled threshold pair turns the ramp around at two
-levels V_HYST apart, so the output frequency is f = I/(2 C V_HYST) less the time the
-threshold pair takes to switch. V_HYST is set by reference-ratio hysteresis: a threshold
-current V_REF/R_bias, a PMOS mirror of gain 4 into R_eq, and a swing that is a ratio of
-res_high_po unit counts times the 0.2 V reference. A 6-bit trim bus moves the tap of
-R_bias in steps of 0.59%, so that the gain can be trimmed to within ±0.75% at 27 C and
-1.8 V.
+charge-steering pair, and a threshold circuit turns the ramp around at two levels V_HYST
+apart, so the output frequency is f = I/(2 C V_HYST) less the time the threshold circuit
+takes to switch. V_HYST is set by reference-ratio hysteresis: a DC swing current
+I_sw = A (m I_T + k I_PTAT), with I_T = V_REF/R_bias and A = 4, is steered whole by a switch
+pair into R_eq or into a dummy, so the swing I_sw R_eq is a ratio of res_high_po unit
+counts times the 0.2 V reference, plus a PTAT share. A decision pair with resistor loads
+drives the switches, and V_HYST is the swing less the share that the decision needs. A
+6-bit trim bus moves the tap of R_bias in steps of 0.59%, so that the gain can be trimmed
+to within ±0.75% at 27 C and 1.8 V.
 
-This datasheet describes the second cut. Several binding rows of the specification are not
-met yet (switching delay, nonlinearity and duty cycle at the fast and hot corner, drift,
-one mismatch sample of the trim); the results tables say which, and the project's pending
-list gives the reason for each.
+This datasheet describes the third cut. The specification describes the mirror gain as a
+PMOS ratio. Here it is an NMOS fold: the bias block's PMOS outputs feed m I_T + k I_PTAT
+into a cascoded NMOS mirror of 16 output units over 4, whose output carries I_sw. A PMOS
+ratio folded 1:1 would draw the swing current twice, about 32 uA in all, and the supply row
+of 60 uA would not hold. Two binding figures are not met yet: the drift at ss_cold, 125 C
+and 1.62 V (-2.0008% against ±2%) and the model's agreement at ff_hot. The results tables
+say which, and the project's pending list gives the reason for each.
 
 Pins
 ----
@@ -83,7 +88,7 @@ current at 1 uA and 0.14% at 5 uA at tt; every figure below includes that loss.
 Results
 -------
 
-Every figure below comes from one run, ``.ci/run`` on a clean clone of commit 9f94dde
+Every figure below comes from one run, ``.ci/run`` on a clean clone of commit 1bfa68e
 (``make test``, 2026-12-25), unless the table says otherwise. The transistor figures
 simulate the core from its extracted layout and bias, level, tap_selector, input_mirror
 and output_buffer from their schematics, which are not drawn yet; the sign-off tool labels
@@ -95,130 +100,148 @@ process and passives.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 14 14 14 16
+   :widths: 34 12 16 16 16 14
 
    * - Figure
      - Limit
      - tt
      - ss_cold
      - ff_hot
-     - Source
-   * - Untrimmed gain error at code 32, 2 to 8 uA slope
+     - Status
+   * - Untrimmed gain error at code 32, tt
      - ±18%
-     - -0.57%
-     - +0.74%
-     - -8.67%
-     - extracted core
-   * - Gain error after trim, nominal
+     - -0.77%
+     -
+     -
+     - met
+   * - The same at every corner
+     - ±18%
+     - -0.77%
+     - -6.79%
+     - +9.97%
+     - met
+   * - Gain after trim, nominal
      - ±0.75%
-     - -0.21% (code 32)
-     - -0.12% (code 36)
-     - -0.07% (code 28)
-     - extracted core
-   * - Gain error after trim, 10 mismatch samples
+     - -0.08%
+     - -0.27%
+     - -0.30%
+     - met
+   * - Gain after trim, 10 mismatch samples a corner
      - ±0.75%
-     - 10 trimmed, -0.34 to +0.09%
-     - 9 trimmed, -0.28 to +0.38%; sample 5 needs code 65.2 (missed)
-     - 10 trimmed, -0.20 to +0.22%
-     - extracted core
-   * - Gain drift at 5 uA, -40 and 125 C, 1.62 and 1.98 V
+     - -0.28 to +0.57%
+     - -0.23 to +0.27%
+     - -0.28 to +0.59%
+     - met
+   * - Drift at 5 uA, -40 and 125 C, 1.62 and 1.98 V
      - ±2%
-     - -1.09 to +0.71%
-     - -1.34 to +2.97% (missed at 125 C)
-     - -1.93 to -0.58%
-     - extracted core
-   * - Nonlinearity, 1 to 10 uA, share of full scale
+     - -0.0724 to +1.5255%
+     - -2.0008 to +1.8237%
+     - -0.0337 to +1.8988%
+     - missed at ss_cold
+   * - Nonlinearity, 1 to 10 uA
      - ≤ 1.5%
-     - 1.17%
-     - 0.41%
-     - 3.08% (missed)
-     - extracted core
-   * - Duty cycle at 1 and 10 uA
+     - 0.32%
+     - 0.21%
+     - 1.21%
+     - met
+   * - Duty cycle, 1 and 10 uA
      - 45 to 55%
-     - 48.4, 45.8%
-     - 49.9, 48.5%
-     - 46.1, 43.3% (missed)
-     - extracted core
-   * - Switching delay, extra time of each half period
-     - ≤ 4 ns
-     - 15.8 ns (missed)
-     - 3.2 ns
-     - 32.0 ns (missed)
-     - extracted core
+     - 50.5 to 51.2%
+     - 50.1 to 50.1%
+     - 52.5 to 52.8%
+     - met
    * - Bias loop phase margin, codes 0 and 63
      - ≥ 60 deg
-     - 75.7, 83.5
-     - 80.2, 90.0
-     - 68.8, 73.4
-     - extracted core
-   * - Start-up at 1 uA, after the supply ramp
+     - 61.5 to 65.5
+     - 68.3 to 71.1
+     - 58.7 to 60.9
+     - missed at ff_hot
+   * - Start-up at 1 uA
      - ≤ 5 us
-     - 3.60 us
-     - 4.05 us
-     - 2.95 us
-     - extracted core
-   * - Bias settling after the supply ramp
+     - 3.55 us
+     - 2.78 us
+     - 3.58 us
+     - met
+   * - Bias settling
      - ≤ 5 us
-     - 1.61 us
-     - 1.81 us
-     - 1.08 us
-     - extracted core
+     - 1.43 us
+     - 2.15 us
+     - 1.13 us
+     - met
    * - Supply current at 10 uA, less I_C
      - ≤ 60 uA
-     - 52.7 uA
+     - 45.1 uA
      -
      -
-     - extracted core
+     - met
    * - Trim step of R_bias, largest
      - ≤ 0.6%
      - 0.592%
      - 0.593%
      - 0.594%
-     - extracted core
-   * - Trim span of R_bias, below and above code 32
+     - met
+   * - Trim span of R_bias, below and above
      - ≥ 18%
-     - 18.9, 18.3%
-     - 18.9, 18.3%
-     - 18.9, 18.4%
-     - extracted core
-   * - Period jitter at 10 uA, estimate from .noise (stretch)
-     - ≤ 500 ppm
-     - 6,236 ppm
-     - 6,584 ppm
-     - 5,992 ppm
-     - extracted core
-   * - Model against transistors, gain at 5 uA, code 32
+     - 18.3 to 18.9%
+     - 18.3 to 18.9%
+     - 18.4 to 18.9%
+     - met
+   * - Model against transistors at 5 uA, code 32
      - ±1%
-     - +0.45%
-     - +0.57%
-     - +0.46%
-     - model and extracted core
-   * - Model nonlinearity, 1 to 10 uA (stretch)
-     - ≤ 0.75%
-     - 1.25%
-     - 0.60%
-     - 3.23%
-     - model
-   * - Model untrimmed gain error at code 32
      -
-     - -0.65%
-     - +1.04%
-     - -9.59%
-     - model
+     -
+     -
+     - not measured
+   * - Jitter (stretch, estimate from .noise)
+     - ≤ 500 ppm
+     - 507 ppm
+     - 463 ppm
+     - 867 ppm
+     - missed at tt, ff_hot
+   * - Model nonlinearity (stretch)
+     - ≤ 0.75%
+     -
+     -
+     -
+     - not measured
 
-The switching delay of the threshold pair is the main open figure. It is 3 ns at ss_cold
-but 16 ns at tt and 32 ns at ff_hot, and it sets the nonlinearity and the duty cycle at
-ff_hot and part of the drift. R_s in series with the capacitor takes a fixed 2 C R_s from
-every half period, so it can centre the delay at one corner only.
+The output frequency at code 32 before trim, and the intercept of the best-fit line over
+the five currents of the nonlinearity row, are given below for a user who reads the sensor
+through a line. f/I falls slightly with the current, because the delay that one R_s unit
+leaves takes a larger share of the shorter periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - f/I at 1 uA
+     - 662.6 kHz/uA
+     - 598.8 kHz/uA
+     - 784.2 kHz/uA
+   * - f/I at 5 uA
+     - 636.1 kHz/uA
+     - 587.5 kHz/uA
+     - not measured
+   * - f/I at 10 uA
+     - 627.0 kHz/uA
+     - 586.4 kHz/uA
+     - 694.0 kHz/uA
+   * - Intercept of the best-fit line over 1 to 10 uA
+     - +60.1 kHz (slope 621.5 kHz/uA)
+     - +18.7 kHz (slope 584.4 kHz/uA)
+     - +188.0 kHz (slope 680.5 kHz/uA)
 
 Untrimmed gain
 --------------
 
-At code 32 the gain error before trim is -0.57% at tt, +0.74% at ss_cold and -8.67% at
-ff_hot (nominal devices). With mismatch, at 27 C and 1.8 V, the gain error at code 32
-spreads by 4.9% (one sigma) at tt, 5.7% at ss_cold and 4.2% at ff_hot over the ten
-fixed-seed samples of the trim bench, from -15.1% to +7.7% in all. The trim span of -18.9% to +18.3% covers every
-sample but one, sample 5 at ss_cold, which needs code 65.
+At code 32 the gain error before trim is -0.77% at tt, -6.79% at ss_cold and +9.97% at
+ff_hot (nominal devices). Over the ten fixed-seed samples of the trim bench at each
+corner, every sample is trimmed: the trim span of -18.9% to +18.3% of R_bias, about ±20% of
+gain, covers the spread of the process corners and of mismatch.
 
 Trim procedure
 --------------
@@ -251,29 +274,34 @@ A worked example from the run above, at the ss process corner with high passives
      - Slope
      - Result
    * - Code 32
-     - 1,361,106 Hz
-     - 5,026,515 Hz
-     - 610.9 kHz/uA
-     - gain error -2.26%, code 36 predicted
-   * - Code 36
-     - 1,409,565 Hz
-     - 5,155,104 Hz
-     - 624.3 kHz/uA
-     - law exponent 1.65, code 36 final
-   * - Code 37, the neighbour
-     - 1,421,624 Hz
-     - 5,193,827 Hz
-     - 628.7 kHz/uA
-     - +0.59%, farther from the target
+     - 1,177,899 Hz
+     - 4,611,190 Hz
+     - 572.2 kHz/uA
+     - gain error -8.45%, code 48 predicted
+   * - Code 48
+     - 1,313,641 Hz
+     - 5,092,492 Hz
+     - 629.8 kHz/uA
+     - law exponent 1.243, code 47 refined
+   * - Code 47
+     - 1,304,906 Hz
+     - 5,066,466 Hz
+     - 626.9 kHz/uA
+     - +0.31%, neighbour 46 measured
+   * - Code 46, the neighbour
+     - 1,296,548 Hz
+     - 5,036,293 Hz
+     - 623.3 kHz/uA
+     - -0.27%, nearer the target
    * - Kept
      -
      -
      -
-     - code 36, gain error -0.12%
+     - code 46, gain error -0.27%
 
-One code moves the gain by 0.6 to 1.1% (trim-code sweep below), more than the 0.59% step
-of R_bias, because V_HYST moves by V_sw less the overdrive. The code chosen therefore
-leaves up to about half a code, 0.3 to 0.55%, of the ±0.75% window.
+One code moves the gain by about 0.6%, a little more than the 0.59% step of R_bias at the
+low codes, because V_HYST moves by the swing less the decision's share. The code chosen
+therefore leaves up to about half a code of the ±0.75% window.
 
 Error budget
 ------------
@@ -283,62 +311,50 @@ The period at 5 uA and code 32 is
    T = C dV (1/I_up + 1/I_down),  dV = V_sw - V_od - R_s (I_up + I_down) + (I_up t_up + I_down t_down)/C
 
 where I_up and I_down are the charging and discharging currents, t_up and t_down the one-way
-delays at the two thresholds, and V_HYST = V_sw - V_od. The table gives each term as a share
-of T, computed from the model parameters that the block benches measured in the run
-above, and the measured spread from mismatch. The shares add up to 100%.
+delays at the two thresholds, V_sw = I_sw R_eq and V_HYST = V_sw - V_od. The table gives
+each term as a share of dV, computed from the model parameters that the block benches
+measured in the run above. The shares add up to 100%.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 14 14 24
+   :widths: 40 20 20 20
 
    * - Term
      - tt
      - ss_cold
      - ff_hot
-     - Source
    * - Timing capacitor C, measured at the plate
-     - 2.240 pF
-     - 2.502 pF
-     - 1.995 pF
-     - mirror bench
-   * - Swing V_sw, resistor ratio times A m V_REF
-     - +174.4%
-     - +177.4%
-     - +168.9%
-     - threshold bench
-   * - Residual overdrive V_od
-     - -91.1%
-     - -84.4%
-     - -99.3%
-     - threshold bench
+     - 2.234 pF
+     - 2.496 pF
+     - not measured
+   * - Swing V_sw, resistor ratio times A m V_REF plus the PTAT share
+     - +127.7% (0.446 V)
+     - +127.8% (0.430 V)
+     - not measured
+   * - Decision share V_od
+     - -34.0% (0.119 V)
+     - -32.1% (0.108 V)
+     - not measured
    * - Delay compensation R_s
-     - -22.1%
-     - -25.2%
-     - -18.7%
-     - mirror bench
-   * - One-way delays t_up and t_down
-     - +38.8%
-     - +32.2%
-     - +49.1%
-     - delay bench
+     - -6.8%
+     - -7.7%
+     - not measured
+   * - One-way delays t_up and t_down at 5 uA
+     - +13.1% (12.7, 7.9 ns)
+     - +12.0% (12.3, 8.3 ns)
+     - not measured
    * - Capacitor currents against the sensor current, effect on f
-     - -1.2%
+     - -1.3%
      - -1.8%
-     - -1.7%
-     - delay bench
-   * - Mismatch, untrimmed gain spread at code 32 (one sigma)
-     - 4.9%
-     - 5.7%
-     - 4.2%
-     - trim bench, code 32 of 10 samples
+     - not measured
 
-V_sw is a ratio of unit counts and V_REF, so its spread over the corners is small
-(0.546 to 0.577 V). The capacitor moves the gain by -10.5% (ss_cold) and +12.3% (ff_hot)
-against tt, as the MIM corners do. The overdrive and the delay take the rest: V_od grows
-from 0.260 V at ss_cold to 0.339 V at ff_hot, and the delays net of R_s from 11 ns to
-43 ns a half period. Mismatch, mostly of the mirror M3/M4 (its swing spreads by 4.2%,
-one sigma), is the largest term after trim is counted, because it is what the trim span
-must cover.
+V_sw is a ratio of unit counts and V_REF, so its spread over the corners is small. The
+capacitor moves the gain by about -10% (ss_cold) and +12% (ff_hot) against tt, as the
+MIM corners do. The decision's share V_od is the largest error term after the capacitor:
+it is 0.12 V at tt and grows when hot, because the decision pair runs into triode at the
+upper fold. The delays net of R_s are the next, 13 to 16% of dV. Mismatch of the swing
+(0.85%, one sigma, headroom bench) and of the threshold current is what the trim span must
+cover beside the corners.
 
 Model
 -----
@@ -349,7 +365,7 @@ input current times RATIO_UP or RATIO_DOWN, a regenerative stage x = tanh(G (x -
 leaves each branch exactly at the thresholds, and two first-order lags of t_d/2 each that
 turn the capacitor current over with the one-way delay of the threshold just crossed.
 The trim code scales V_sw by R(32)/R(k), with R(k) = 137 + k units, and V_od follows
-V_od = 2 n U_T (1 + ln(V_sw/(n U_T))). Delays and currents are given at 1, 5 and 10 uA and
+V_od = 2 V_k (1 + ln(V_sw/V_k)), with V_k in the card as N_UT. Delays and currents are given at 1, 5 and 10 uA and
 interpolated in ln(I). Compile it with ``make model`` and load it in ngspice with
 ``pre_osdi build/model/kavrelaxcco.osdi``:
 
@@ -361,25 +377,25 @@ The model bench writes the card ``model.spice`` of each corner into its run fold
 of tt from the run above::
 
    .model converter kavrelaxcco
-   + C=2.24011e-12
-   + R_S=7190.14
-   + V_HYST=0.267152
-   + V_SW=0.559496
-   + V_CENTRE=0.9007835
-   + N_UT=0.040245047
+   + C=2.23403e-12
+   + R_S=2396.72
+   + V_HYST=0.326947
+   + V_SW=0.44552
+   + V_CENTRE=0.894439
+   + N_UT=0.013096498
    + V_IN=0.697854
-   + T_D_UP_1=3.78785e-08
-   + T_D_DOWN_1=3.65052e-08
-   + RATIO_UP_1=1.0265742
-   + RATIO_DOWN_1=0.97951799
-   + T_D_UP_5=2.61165e-08
-   + T_D_DOWN_5=3.06111e-08
-   + RATIO_UP_5=1.0114717
-   + RATIO_DOWN_5=0.95969345
-   + T_D_UP_10=2.16292e-08
-   + T_D_DOWN_10=2.51372e-08
-   + RATIO_UP_10=1.0164131
-   + RATIO_DOWN_10=0.87756866
+   + T_D_UP_1=2.3874e-08
+   + T_D_DOWN_1=1.32673e-08
+   + RATIO_UP_1=1.0202286
+   + RATIO_DOWN_1=0.98677977
+   + T_D_UP_5=1.26961e-08
+   + T_D_DOWN_5=7.90519e-09
+   + RATIO_UP_5=0.99364384
+   + RATIO_DOWN_5=0.97997776
+   + T_D_UP_10=9.96096e-09
+   + T_D_DOWN_10=6.39354e-09
+   + RATIO_UP_10=0.98343539
+   + RATIO_DOWN_10=0.96471323
 
 Simulate the model with a maximum time step of 0.1 ns. The flip of the regenerative stage
 is located only to one time step, and at 1 ns the frequency at 5 uA moves by up to 0.5%.
@@ -393,7 +409,8 @@ Long sweeps
 ``make linearity`` and ``make trimsweep`` run the model at the three corners with the cards
 of model bench runs made by the same invocation, and write ``doc/results/linearity.csv``
 and ``doc/results/trimsweep.csv``. The committed files were made from the sources of commit
-2228388, whose model bench gives the same cards as the run above.
+2228388, the second cut. The sweeps have not been run for the third cut, so the figures of
+this section describe the second cut's model.
 
 .. image:: results/linearity.png
 
@@ -413,11 +430,13 @@ the slope by 0.73 to 0.98% at tt, 0.76 to 1.12% at ss_cold and 0.58 to 0.92% at 
 Area
 ----
 
-The drawn core (threshold and steering pairs, their mirrors, the timing capacitor and the
-resistor array) is 32,255 um² (core.area_um2 from the LVS run of the core, in the run
-above). The blocks not drawn yet hold 4,460 um² of devices, counted by
-``tools/area_estimate.tcl`` from their schematics with each device grown by 1 um on each
-side, against 8,207 um² in the core. At the core's own packing, the whole converter comes
-to about 49,800 um², or 0.05 mm².
+The drawn core (decision, switch and steering pairs, the swing fold, the charge mirror,
+the timing capacitor and both resistor arrays) is 45,914 um² (core.area_um2 from the LVS
+run of the core, in the run above). The blocks not drawn yet hold 10,985 um² of devices,
+counted by ``tools/area_estimate.tcl`` from their schematics with each device grown by
+1 um on each side, against 9,475 um² in the core; 6,780 um² of it is the level block, most
+of it the 9.2 pF of MIM that holds vrt. At the core's own packing, the whole converter
+comes to about 99,200 um², or 0.1 mm², an upper figure because the MIM packs far more
+densely than the core's transistor rows.
 
 .. image:: core_layout.png

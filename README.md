@@ -66,20 +66,57 @@ and the area.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit RUNCOMMIT on 2026-12-25 (the "whole run"
-below; RUNTIME on 8 cores). The core is simulated from its extracted netlist, the other
+Figures from `.ci/run` on a clean clone of commit 1bfa68e on 2026-12-25 (the "whole run"
+below; 55 min on 8 cores). The core is simulated from its extracted netlist, the other
 blocks from their schematics, so `signoff` labels every figure as a schematic one. The
 model rows compare the Verilog-A model, with parameters from block benches of the same
 run, against those transistors. Corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V,
 high R and C) and ff_hot (ff, 125 C, 1.98 V, low R and C).
 
-RESULTS_TABLE_1
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| untrimmed gain error at code 32, tt | ±18% | -0.77% |  |  | met |
+| the same at every corner | ±18% | -0.77% | -6.79% | +9.97% | met |
+| gain after trim, nominal | ±0.75% | -0.08% | -0.27% | -0.30% | met |
+| gain after trim, 10 mismatch samples a corner | ±0.75% | -0.28 to +0.57% | -0.23 to +0.27% | -0.28 to +0.59% | met |
+| drift at 5 uA, -40 and 125 C, 1.62 and 1.98 V | ±2% | -0.0724 to +1.5255% | -2.0008 to +1.8237% | -0.0337 to +1.8988% | missed at ss_cold |
+| nonlinearity, 1 to 10 uA | ≤ 1.5% | 0.32% | 0.21% | 1.21% | met |
+| duty cycle, 1 and 10 uA | 45 to 55% | 50.5 to 51.2% | 50.1 to 50.1% | 52.5 to 52.8% | met |
+| bias loop phase margin, codes 0 and 63 | ≥ 60 deg | 61.5 to 65.5 | 68.3 to 71.1 | 58.7 to 60.9 | missed at ff_hot |
+| start-up at 1 uA | ≤ 5 us | 3.55 us | 2.78 us | 3.58 us | met |
+| bias settling | ≤ 5 us | 1.43 us | 2.15 us | 1.13 us | met |
+| supply current at 10 uA, less I_C | ≤ 60 uA | 45.1 uA |  |  | met |
+| trim step of R_bias, largest | ≤ 0.6% | 0.592% | 0.593% | 0.594% | met |
+| trim span of R_bias, below and above | ≥ 18% | 18.3 to 18.9% | 18.3 to 18.9% | 18.4 to 18.9% | met |
+| model against transistors at 5 uA, code 32 | ±1% |  |  |  | not measured |
+| jitter (stretch, estimate from .noise) | ≤ 500 ppm | 507 ppm | 463 ppm | 867 ppm | missed at tt, ff_hot |
+| model nonlinearity (stretch) | ≤ 0.75% |  |  |  | not measured |
 
 The project adds rows of its own on the threshold circuit, the V_load regulator and the
 headroom of each stage. The headroom rows are taken at code 0 and code 63, at the corner's
 supply and at 1.62 V, and give the least.
 
-RESULTS_TABLE_2
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| tail_headroom, decision tail V_DS | ≥ 0.15 V | 0.126 V | 0.116 V | 0.155 V | missed at tt, ss_cold |
+| fold_tail_headroom, tail at the lower fold | ≥ 0.15 V | 0.138 V | 0.125 V | 0.168 V | missed at tt, ss_cold |
+| steering_headroom, across the input mirror at 10 uA | ≥ 0.3 V | 0.218 V | 0.205 V | 0.237 V | missed at tt, ss_cold, ff_hot |
+| fold_headroom, fold output device | ≥ 0.1 V | 0.085 V | 0.086 V | 0.059 V | missed at tt, ss_cold, ff_hot |
+| fold_cascode_headroom | ≥ 0.1 V | 0.040 V | 0.052 V | 0.022 V | missed at tt, ss_cold, ff_hot |
+| pass_headroom, V_load pass device | ≥ 0.1 V | 0.239 V | 0.204 V | 0.271 V | met |
+| decision_headroom, M2 at the upper fold | ≥ 5 U_T | 15.0 U_T | 25.7 U_T | 6.3 U_T | met |
+| swing_supply, swing from 1.62 to 1.98 V | ±0.2% | +0.054% | +0.058% | +0.075% | met |
+| swing_mismatch, sigma over mean, 10 samples, tt | ≤ 0.65% | 0.85% |  |  | missed at tt |
+| overdrive_share | ≤ 15% | 26.6% | 25.1% | 33.9% | missed at tt, ss_cold, ff_hot |
+| hysteresis_drift, -40 and 125 C | ±0.5% | -2.72 to -0.10% | -0.62 to -0.45% | -5.34 to +0.90% | missed at tt, ss_cold, ff_hot |
+| delay_drift, rising and falling, -40 and 125 C | ±0.5 ns | -0.76 to +1.10 ns | -0.51 to +0.95 ns | -1.08 to +1.37 ns | missed at tt, ss_cold, ff_hot |
+| threshold_delay, one way at 5 uA | ≤ 4 ns | 3.66 to 8.45 ns | 4.88 to 8.61 ns | 1.89 to 9.12 ns | missed at tt, ss_cold, ff_hot |
+| switching_delay, net of R_s | ±4 ns | +5.32 ns | +2.44 ns | +9.23 ns | missed at tt, ff_hot |
+| switch_leakage at 125 C | ≤ 0.1% | 0.0004 to 0.0011% | 0.0002 to 0.0011% | 0.0009 to 0.0013% | met |
+| vrt_step, V_rt during the edges | ≤ 3.4 mV | 5.0 mV | 3.7 mV | 12.3 mV | missed at tt, ss_cold, ff_hot |
+| regulator phase margin | ≥ 60 deg | 78.5 to 78.7 | 81.8 to 81.9 | 74.8 to 75.3 | met |
+| regulator impedance at 1 kHz | ≤ 155 Ohm | 39 to 39 Ohm | 44 to 44 Ohm | 52 to 52 Ohm | met |
+| regulator impedance, 1 kHz to 100 MHz | ≤ 155 Ohm | 4805 to 4831 Ohm | 4354 to 4378 Ohm | 5287 to 5299 Ohm | missed at tt, ss_cold, ff_hot |
 
 Code 32 now lies between the slow and fast corners (untrimmed -6.8% at ss_cold and +10.0%
 at ff_hot on the extracted core), and all 30 mismatch samples trim to within -0.28 to
@@ -185,9 +222,9 @@ cascode with its gate on fgate, and LVS catches it. Figures from the whole run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| core_delay, rising and falling | ≤ 4 ns | CD_TT | CD_SS | CD_FF | missed, open |
+| core_delay, rising and falling | ≤ 4 ns | 3.66 to 8.45 ns | 4.88 to 8.61 ns | 1.89 to 9.12 ns | missed, open |
 
-The core's area is AREA um² (whole run).
+The core's area is 45,914 um² (whole run).
 
 ### Crossings
 
@@ -232,8 +269,8 @@ whole procedure in simulation.
 Magic, OpenVAF and the PDK, and runs `make test`, which draws the core and compiles the
 model first. `make test` runs the tcltest suite, then the sign-off of the converter with
 that of the core beside it, and its last line is 'N passed, N failed'. On a clean clone
-with 8 cores and an empty HOME it took RUNTIME of wall time (run of 2026-12-25, commit
-RUNCOMMIT). That is over the 30 minutes that CI aims at. Nearly all of it is the
+with 8 cores and an empty HOME it took 55 min of wall time (run of 2026-12-25, commit
+1bfa68e). That is over the 30 minutes that CI aims at. Nearly all of it is the
 converter's sign-off: the trim and drift benches simulate the extracted core at every
 corner, sample and temperature, and the threshold bench now runs three temperatures at a
 0.5 ns step at each corner, in both configurations, for the drift rows of the threshold
