@@ -124,9 +124,12 @@ at ff_hot on the extracted core), and all 30 mismatch samples trim to within -0.
 cycle hold at ff_hot. What is left is the headroom window at ss_cold and 1.62 V, the
 decision pair in triode at the upper fold when hot (hysteresis drift at ff_hot and tt),
 and the wiring capacitance on vr, pa and pb, which doubles the fold's delay on the
-extracted core: the untrimmed gain at tt is -2.5% on the schematic core and -0.8% on the
-extracted one with R_eq of 11 units, but that small move comes from one R_s unit
-cancelling about half of a delay that grew from 5 to 14 ns a period. The design failures
+extracted core. Side by side at tt the schematic core gives +18.1% untrimmed gain error
+(convert, sim at tt on the schematic, net delay -1.1 ns) and the extracted core -0.8%
+(whole run, net delay +5.3 ns): code 32 is centred on the extracted core, and the centring
+rests on the wiring, not on the ratio alone. The rising one-way delay at 5 uA is 4.2 ns on
+the schematic (threshold, sim at tt, with R_eq of 12 units) and 8.5 ns on the extracted
+core (threshold, whole run). The design failures
 record has the causes and attempts, and the design review (Design review) gives the
 findings, T1 to T5 for the plan's third cut and U1 to U6 for the circuit as built, with
 the run that covers each.
