@@ -440,6 +440,13 @@ via3 [expr {$mim_x + 1.0}] $vss_y
 if {$cap_y - $vss_y < 2.0 || $cap_y > $mim_top} { error "the capacitor straps do not fit the transistor rows" }
 set y [expr {max($mos_top, $north_y + $strap_width) + $block_gap}]
 
+# Return the row, the step along the row and the column of place index of a serpentine
+proc serpentine {index columns} {
+    set row [expr {$index / $columns}]
+    set step [expr {$index % $columns}]
+    return [list $row $step [expr {$row % 2 == 0 ? $step : $columns - 1 - $step}]]
+}
+
 # Draw a serpentine resistor block: chain of segments {string first count entry exit},
 # units in rows of an odd number of columns after start dummies, dummies around them and
 # a substrate ring
@@ -552,9 +559,7 @@ proc resistor_block {cell columns segments y0 start} {
     foreach segment $segments {
         lassign $segment string first count entry exit
         for {set k 0} {$k < $count} {incr k} {
-            set row [expr {$index / $columns}]
-            set step [expr {$index % $columns}]
-            set column [expr {$row % 2 == 0 ? $step : $columns - 1 - $step}]
+            lassign [serpentine $index $columns] row step column
             set cx [{*}$x_of $column]
             set cy [dict get $centre_y $row]
             place $name $cx $cy
@@ -741,9 +746,7 @@ proc chain_centroids {segments columns start} {
     foreach segment $segments {
         lassign $segment string first count entry exit
         for {set k 0} {$k < $count} {incr k} {
-            set row [expr {$index / $columns}]
-            set step [expr {$index % $columns}]
-            set column [expr {$row % 2 == 0 ? $step : $columns - 1 - $step}]
+            lassign [serpentine $index $columns] row step column
             dict lappend places $string [list $column $row]
             set side [expr {$step % 2 == 0 ? -1 : 1}]
             if {$k == 0} { dict lappend sides $entry "$row $side" }
