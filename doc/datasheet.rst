@@ -18,8 +18,8 @@ This datasheet describes the third cut. The specification describes the mirror g
 PMOS ratio. Here it is an NMOS fold: the bias block's PMOS outputs feed m I_T + k I_PTAT
 into a cascoded NMOS mirror of 16 output units over 4, whose output carries I_sw. A PMOS
 ratio folded 1:1 would draw the swing current twice, about 32 uA in all, and the supply row
-of 60 uA would not hold. Two binding figures are not met yet: the drift at ss_cold, 125 C
-and 1.62 V (-2.0008% against ±2%) and the model's agreement at ff_hot. The results tables
+of 60 uA would not hold. Two binding figures are not met yet: the drift at ss_cold, -40 C
+and 1.98 V (+2.11% against ±2%) and the model's agreement at ff_hot (-1.02% against ±1%). The results tables
 say which, and the project's pending list gives the reason for each.
 
 Pins
@@ -88,7 +88,7 @@ current at 1 uA and 0.14% at 5 uA at tt; every figure below includes that loss.
 Results
 -------
 
-Every figure below comes from one run, ``.ci/run`` on a clean clone of commit 1bfa68e
+Every figure below comes from one run, ``.ci/run`` on a clean clone of commit 09cc0fc
 (``make test``, 2026-12-25), unless the table says otherwise. The transistor figures
 simulate the core from its extracted layout and bias, level, tap_selector, input_mirror
 and output_buffer from their schematics, which are not drawn yet; the sign-off tool labels
@@ -110,67 +110,67 @@ process and passives.
      - Status
    * - Untrimmed gain error at code 32, tt
      - ±18%
-     - -0.77%
+     - -0.81%
      -
      -
      - met
    * - The same at every corner
      - ±18%
-     - -0.77%
-     - -6.79%
-     - +9.97%
+     - -0.81%
+     - -7.15%
+     - +9.69%
      - met
    * - Gain after trim, nominal
      - ±0.75%
-     - -0.08%
-     - -0.27%
-     - -0.30%
+     - -0.45%
+     - +0.36%
+     - +0.18%
      - met
    * - Gain after trim, 10 mismatch samples a corner
      - ±0.75%
-     - -0.28 to +0.57%
-     - -0.23 to +0.27%
-     - -0.28 to +0.59%
+     - -0.53 to +0.22%
+     - -0.37 to +0.41%
+     - -0.30 to +0.39%
      - met
    * - Drift at 5 uA, -40 and 125 C, 1.62 and 1.98 V
      - ±2%
-     - -0.0724 to +1.5255%
-     - -2.0008 to +1.8237%
-     - -0.0337 to +1.8988%
+     - -0.3059 to +1.5823%
+     - -1.7502 to +2.1080%
+     - -0.1739 to +1.8593%
      - missed at ss_cold
    * - Nonlinearity, 1 to 10 uA
      - ≤ 1.5%
-     - 0.32%
-     - 0.21%
+     - 0.56%
+     - 0.23%
      - 1.21%
      - met
    * - Duty cycle, 1 and 10 uA
      - 45 to 55%
-     - 50.5 to 51.2%
-     - 50.1 to 50.1%
-     - 52.5 to 52.8%
+     - 51.3 to 52.6%
+     - 49.9 to 49.9%
+     - 51.4 to 52.7%
      - met
    * - Bias loop phase margin, codes 0 and 63
      - ≥ 60 deg
-     - 61.5 to 65.5
-     - 68.3 to 71.1
-     - 58.7 to 60.9
-     - missed at ff_hot
+     - 70.9 to 75.0
+     - 77.4 to 78.8
+     - 68.3 to 70.7
+     - met
    * - Start-up at 1 uA
      - ≤ 5 us
-     - 3.55 us
-     - 2.78 us
-     - 3.58 us
+     - 2.00 us
+     - 2.71 us
+     - 3.57 us
      - met
    * - Bias settling
      - ≤ 5 us
-     - 1.43 us
-     - 2.15 us
-     - 1.13 us
+     - 1.49 us
+     - 1.72 us
+     - 1.37 us
      - met
    * - Supply current at 10 uA, less I_C
      - ≤ 60 uA
-     - 45.1 uA
+     - 45.4 uA
      -
      -
      - met
@@ -188,22 +188,22 @@ process and passives.
      - met
    * - Model against transistors at 5 uA, code 32
      - ±1%
-     -
-     -
-     -
-     - not measured
+     - -0.66%
+     - -0.35%
+     - -1.02%
+     - missed at ff_hot
    * - Jitter (stretch, estimate from .noise)
      - ≤ 500 ppm
      - 507 ppm
      - 463 ppm
-     - 867 ppm
+     - 847 ppm
      - missed at tt, ff_hot
    * - Model nonlinearity (stretch)
      - ≤ 0.75%
-     -
-     -
-     -
-     - not measured
+     - 0.39%
+     - 0.13%
+     - 0.91%
+     - missed at ff_hot
 
 The output frequency at code 32 before trim, and the intercept of the best-fit line over
 the five currents of the nonlinearity row, are given below for a user who reads the sensor
@@ -219,26 +219,26 @@ leaves takes a larger share of the shorter periods.
      - ss_cold
      - ff_hot
    * - f/I at 1 uA
-     - 662.6 kHz/uA
+     - 661.5 kHz/uA
      - 598.8 kHz/uA
-     - 784.2 kHz/uA
+     - 780.7 kHz/uA
    * - f/I at 5 uA
-     - 636.1 kHz/uA
-     - 587.5 kHz/uA
-     - not measured
+     - 636.7 kHz/uA
+     - 586.0 kHz/uA
+     - 727.5 kHz/uA
    * - f/I at 10 uA
-     - 627.0 kHz/uA
-     - 586.4 kHz/uA
-     - 694.0 kHz/uA
+     - 621.7 kHz/uA
+     - 586.2 kHz/uA
+     - 691.8 kHz/uA
    * - Intercept of the best-fit line over 1 to 10 uA
-     - +60.1 kHz (slope 621.5 kHz/uA)
-     - +18.7 kHz (slope 584.4 kHz/uA)
-     - +188.0 kHz (slope 680.5 kHz/uA)
+     - +76.4 kHz (slope 617.5 kHz/uA)
+     - +22.5 kHz (slope 583.4 kHz/uA)
+     - +185.0 kHz (slope 680.4 kHz/uA)
 
 Untrimmed gain
 --------------
 
-At code 32 the gain error before trim is -0.77% at tt, -6.79% at ss_cold and +9.97% at
+At code 32 the gain error before trim is -0.81% at tt, -7.15% at ss_cold and +9.69% at
 ff_hot (nominal devices). Over the ten fixed-seed samples of the trim bench at each
 corner, every sample is trimmed: the trim span of -18.9% to +18.3% of R_bias, about ±20% of
 gain, covers the spread of the process corners and of mismatch.
@@ -274,30 +274,30 @@ A worked example from the run above, at the ss process corner with high passives
      - Slope
      - Result
    * - Code 32
-     - 1,177,899 Hz
-     - 4,611,190 Hz
-     - 572.2 kHz/uA
-     - gain error -8.45%, code 48 predicted
-   * - Code 48
-     - 1,313,641 Hz
-     - 5,092,492 Hz
-     - 629.8 kHz/uA
-     - law exponent 1.243, code 47 refined
+     - 1,177,844 Hz
+     - 4,602,674 Hz
+     - 570.8 kHz/uA
+     - gain error -8.67%, code 49 predicted
+   * - Code 49
+     - 1,322,738 Hz
+     - 5,127,745 Hz
+     - 634.2 kHz/uA
+     - +1.47%, law exponent 1.239, code 47 refined
    * - Code 47
-     - 1,304,906 Hz
-     - 5,066,466 Hz
-     - 626.9 kHz/uA
-     - +0.31%, neighbour 46 measured
+     - 1,305,197 Hz
+     - 5,068,745 Hz
+     - 627.3 kHz/uA
+     - +0.36%, neighbour 46 measured
    * - Code 46, the neighbour
-     - 1,296,548 Hz
-     - 5,036,293 Hz
-     - 623.3 kHz/uA
-     - -0.27%, nearer the target
+     - 1,296,036 Hz
+     - 5,028,411 Hz
+     - 622.1 kHz/uA
+     - -0.47%, farther from the target
    * - Kept
      -
      -
      -
-     - code 46, gain error -0.27%
+     - code 47, gain error +0.36%
 
 One code moves the gain by about 0.6%, a little more than the 0.59% step of R_bias at the
 low codes, because V_HYST moves by the swing less the decision's share. The code chosen
@@ -326,27 +326,27 @@ measured in the run above. The shares add up to 100%.
    * - Timing capacitor C, measured at the plate
      - 2.234 pF
      - 2.496 pF
-     - not measured
+     - 1.988 pF
    * - Swing V_sw, resistor ratio times A m V_REF plus the PTAT share
-     - +127.7% (0.446 V)
+     - +127.8% (0.446 V)
      - +127.8% (0.430 V)
-     - not measured
+     - +136.9% (0.468 V)
    * - Decision share V_od
      - -34.0% (0.119 V)
      - -32.1% (0.108 V)
-     - not measured
+     - -46.3% (0.158 V)
    * - Delay compensation R_s
      - -6.8%
      - -7.7%
-     - not measured
+     - -6.2%
    * - One-way delays t_up and t_down at 5 uA
-     - +13.1% (12.7, 7.9 ns)
-     - +12.0% (12.3, 8.3 ns)
-     - not measured
+     - +13.0% (12.6, 7.8 ns)
+     - +12.0% (12.2, 8.3 ns)
+     - +15.7% (13.8, 7.9 ns)
    * - Capacitor currents against the sensor current, effect on f
      - -1.3%
      - -1.8%
-     - not measured
+     - -2.0%
 
 V_sw is a ratio of unit counts and V_REF, so its spread over the corners is small. The
 capacitor moves the gain by about -10% (ss_cold) and +12% (ff_hot) against tt, as the
@@ -380,22 +380,22 @@ of tt from the run above::
    + C=2.23403e-12
    + R_S=2396.72
    + V_HYST=0.326947
-   + V_SW=0.44552
+   + V_SW=0.44551
    + V_CENTRE=0.894439
-   + N_UT=0.013096498
+   + N_UT=0.013095163
    + V_IN=0.697854
-   + T_D_UP_1=2.3874e-08
-   + T_D_DOWN_1=1.32673e-08
-   + RATIO_UP_1=1.0202286
-   + RATIO_DOWN_1=0.98677977
-   + T_D_UP_5=1.26961e-08
-   + T_D_DOWN_5=7.90519e-09
+   + T_D_UP_1=2.37839e-08
+   + T_D_DOWN_1=1.30295e-08
+   + RATIO_UP_1=1.0204197
+   + RATIO_DOWN_1=0.98689341
+   + T_D_UP_5=1.2633e-08
+   + T_D_DOWN_5=7.84349e-09
    + RATIO_UP_5=0.99364384
-   + RATIO_DOWN_5=0.97997776
-   + T_D_UP_10=9.96096e-09
-   + T_D_DOWN_10=6.39354e-09
+   + RATIO_DOWN_5=0.97997876
+   + T_D_UP_10=9.99799e-09
+   + T_D_DOWN_10=6.42461e-09
    + RATIO_UP_10=0.98343539
-   + RATIO_DOWN_10=0.96471323
+   + RATIO_DOWN_10=0.96471223
 
 Simulate the model with a maximum time step of 0.1 ns. The flip of the regenerative stage
 is located only to one time step, and at 1 ns the frequency at 5 uA moves by up to 0.5%.

@@ -367,7 +367,7 @@ record, and worked each case by hand. Nothing was simulated in that review.
      - A PMOS ratio folded 1:1 draws the swing current twice, 63 to 67 uA in all.
      - serious
      - The gain A is an NMOS fold (16 output units over 4), so I_sw is drawn once.
-     - supply_current, sweep at tt in the whole run: 45.1 uA against 60 uA, met.
+     - supply_current, sweep at tt in the whole run: 45.4 uA against 60 uA, met.
    * - T4
      - V_od is 10.6% of the swing at tt and 14.6% at ff, 125 C, and a PTAT share equal to
        V_od leaves V_HYST +0.7% / -0.4% over temperature.
@@ -409,7 +409,7 @@ points on the kit. No block or loop was simulated in that review.
      - moderate
      - On the extracted core the delays are larger, so one R_s unit is kept; two units
        drive ss_cold below zero net delay, which the trim refuses.
-     - switching_delay, whole run: +2.4 to +9.2 ns, open; nonlinearity 0.21 to 1.21%,
+     - switching_delay, whole run: +3.3 to +9.4 ns, open; nonlinearity 0.21 to 1.21%,
        met.
    * - U2
      - The trim step in gain reaches 0.79% at code 0, more than 0.6%.
@@ -417,7 +417,7 @@ points on the kit. No block or loop was simulated in that review.
      - None. The specification's step row judges R_bias (0.59%), and the code choice
        keeps the trimmed gain inside ±0.75%.
      - trim_step 0.594%, trimmed_gain, and trimmed_gain_mismatch with all 30 samples
-       from -0.28 to +0.59%, whole run, met.
+       from -0.53 to +0.41%, whole run, met.
    * - U3
      - The decision tail is in triode at the lower threshold (about 0.1 V), so I_t
        differs between the two thresholds.
@@ -431,16 +431,16 @@ points on the kit. No block or loop was simulated in that review.
      - moderate
      - A tail current that does not grow as T. Not built.
      - hysteresis_drift, whole run: -5.3% at ff_hot, open; drift at ff_hot within
-       -0.03 to +1.90%, met there.
+       -0.17 to +1.86%, met there.
    * - U5
      - At 125 C and 10 uA, code 63, M5 still carries 2.2% of I_C while it should be off.
      - minor
      - Wider M5/M6 would add gate capacitance on vr. Not built.
-     - drift and duty_cycle at ff_hot, whole run: within ±2% and 52.4 to 52.8%, met.
+     - drift and duty_cycle at ff_hot, whole run: within -0.17 to +1.86% and 51.4 to 52.7%, met.
    * - U6
      - The supply budget counts the ilevel feed twice and the buffer at 3 uA instead of
        4.5 uA.
      - minor
      - The budget is replaced by the measured figure.
-     - supply_current, whole run: 45.1 uA at tt.
+     - supply_current, whole run: 45.4 uA at tt.
 

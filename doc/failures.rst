@@ -12,12 +12,16 @@ core at the corner's process, at one temperature, with the kit's library.
 Open
 ----
 
-Drift at 5 uA, ss_cold at 125 C and 1.62 V
-   The trimmed gain at 5 uA moves by -2.0008% at ss_cold, 125 C and 1.62 V (drift, trial
-   run), against ±2%. The other eleven points lie from -1.24% to +1.90%. Cause: at the
-   slow corner the frequency falls with temperature by about 3% over the range, and the
-   charge mirror M7/M8 adds about +0.7% from 1.62 to 1.98 V, because M8 sees the supply on
-   its V_SD while its diode M7 does not. Attempts:
+Drift at 5 uA at ss_cold
+   The trimmed gain at 5 uA moves by +2.108% at ss_cold, -40 C and 1.98 V (drift, whole
+   run), against ±2%; the other eleven points lie from -1.75% to +1.86%. The trial run had
+   its one miss at ss_cold, 125 C and 1.62 V (-2.0008%), and the two runs differ only in
+   the bias loop's Miller capacitor, which moves the code the trim keeps at ss_cold from 46
+   to 47. Cause:
+   at the slow corner the frequency falls with temperature by about 3% over the range, and
+   the charge mirror M7/M8 adds about +0.7% from 1.62 to 1.98 V, because M8 sees the supply
+   on its V_SD while its diode M7 does not, so the spread of about 3.9% fills the ±2%
+   window. Attempts:
 
    1. Three PTAT half-units in the swing feed instead of two: V_HYST drift at tt went
       from +1.01% / -2.04% to +0.96% / -1.29% at -40 / 125 C (threshold, sim at tt,
@@ -114,14 +118,14 @@ One-way delay on the extracted core
    switching_delay (2.4 to 9.2 ns net of one R_s unit) and core_delay follow it.
 
 Switching delay net of R_s
-   One R_s unit leaves 2.4 ns (ss_cold), 5.3 ns (tt) and 9.2 ns (ff_hot) a half period
-   (convert, trial run), against ±4 ns. Attempts (convert, sims on the extracted core):
+   One R_s unit leaves 3.3 ns (ss_cold), 5.3 ns (tt) and 9.4 ns (ff_hot) a half period
+   (convert, whole run), against ±4 ns. Attempts (convert, sims on the extracted core):
 
    1. Three units: -18.2 ns at tt (schematic).
    2. Two units: -3.8 ns at tt, -8.6 ns at ss_cold and +2.4 ns at ff_hot, but f(8)/f(2)
       then exceeds 4 at ss_cold (4.25), which the trim procedure refuses as a negative
       delay.
-   3. One unit: the figures above, with nonlinearity 0.21 to 1.21% (sweep, trial run).
+   3. One unit: the figures above, with nonlinearity 0.23 to 1.21% (sweep, whole run).
 
 Regulator impedance above its crossover
    vrt shows 4.4 to 5.3 kOhm near 2 MHz (follower, trial run) against 155 Ohm. There only
@@ -132,8 +136,8 @@ Regulator impedance above its crossover
    V_rt step row carries what the edges do.
 
 Model agreement at ff_hot
-   The model runs 1.02% slow against the transistors at 5 uA at ff_hot (model, sim at
-   ff_hot), against ±1%; tt gives -0.66%. Until the fix below, the model bench failed at
+   The model runs 1.02% slow against the transistors at 5 uA at ff_hot (model, whole
+   run), against ±1%; tt gives -0.66% and ss_cold -0.35%. Until the fix below, the model bench failed at
    ff_hot altogether (see "Delay bench turned on the threshold" under Fixed). No attempt
    on the model itself yet. The row stays pending.
 
@@ -143,7 +147,7 @@ Swing spread with mismatch
    2.79%; mirror units of 16 um², an 18-device I_T diode and a standard-V_T OTA pair
    0.656%; three PTAT half-units and an uncascoded ilevel output 0.83%. The PTAT source
    (xmp1, 4 um²) and the OTA load mirror carry the rest. Every one of the 30 mismatch
-   samples trims to within -0.28 to +0.59% in the same run.
+   samples trims to within -0.53 to +0.41% in the whole run.
 
 Second cut, replaced by the third cut
 -------------------------------------

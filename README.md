@@ -19,8 +19,8 @@ the converter simulates its extracted netlist; bias, level, tap_selector, input_
 output_buffer are not drawn yet and are simulated from their schematics. A Verilog-A model
 (`model/kavrelaxcco.va`) takes its parameters from block benches at each corner. Every
 binding row of the specification is met at every corner and mismatch sample except the
-drift at one point (ss_cold, 125 C, 1.62 V: -2.0008% against ±2%) and the model's
-agreement at ff_hot, where the delay bench fails; several of the project's own rows on the
+drift at one point (ss_cold, -40 C, 1.98 V: +2.11% against ±2%) and the model's
+agreement at ff_hot (-1.02% against ±1%); several of the project's own rows on the
 threshold circuit are still missed. Each miss is listed in `signoff/pending` with its best
 figure, and the project's design failures record (Design failures, section Open) gives
 the attempts.
@@ -66,8 +66,9 @@ and the area.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 1bfa68e on 2026-12-25 (the "whole run"
-below; 55 min on 8 cores). The core is simulated from its extracted netlist, the other
+Figures from `.ci/run` on a clean clone of commit 09cc0fc on 2026-12-25 (the "whole run"
+below; 50 min 33 s on 8 cores). The commits after it change only the documents and
+factor one helper out of the layout script, whose extracted netlist stays identical. The core is simulated from its extracted netlist, the other
 blocks from their schematics, so `signoff` labels every figure as a schematic one. The
 model rows compare the Verilog-A model, with parameters from block benches of the same
 run, against those transistors. Corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V,
@@ -75,22 +76,22 @@ high R and C) and ff_hot (ff, 125 C, 1.98 V, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| untrimmed gain error at code 32, tt | ±18% | -0.77% |  |  | met |
-| the same at every corner | ±18% | -0.77% | -6.79% | +9.97% | met |
-| gain after trim, nominal | ±0.75% | -0.08% | -0.27% | -0.30% | met |
-| gain after trim, 10 mismatch samples a corner | ±0.75% | -0.28 to +0.57% | -0.23 to +0.27% | -0.28 to +0.59% | met |
-| drift at 5 uA, -40 and 125 C, 1.62 and 1.98 V | ±2% | -0.0724 to +1.5255% | -2.0008 to +1.8237% | -0.0337 to +1.8988% | missed at ss_cold |
-| nonlinearity, 1 to 10 uA | ≤ 1.5% | 0.32% | 0.21% | 1.21% | met |
-| duty cycle, 1 and 10 uA | 45 to 55% | 50.5 to 51.2% | 50.1 to 50.1% | 52.5 to 52.8% | met |
-| bias loop phase margin, codes 0 and 63 | ≥ 60 deg | 61.5 to 65.5 | 68.3 to 71.1 | 58.7 to 60.9 | missed at ff_hot |
-| start-up at 1 uA | ≤ 5 us | 3.55 us | 2.78 us | 3.58 us | met |
-| bias settling | ≤ 5 us | 1.43 us | 2.15 us | 1.13 us | met |
-| supply current at 10 uA, less I_C | ≤ 60 uA | 45.1 uA |  |  | met |
+| untrimmed gain error at code 32, tt | ±18% | -0.81% |  |  | met |
+| the same at every corner | ±18% | -0.81% | -7.15% | +9.69% | met |
+| gain after trim, nominal | ±0.75% | -0.45% | +0.36% | +0.18% | met |
+| gain after trim, 10 mismatch samples a corner | ±0.75% | -0.53 to +0.22% | -0.37 to +0.41% | -0.30 to +0.39% | met |
+| drift at 5 uA, -40 and 125 C, 1.62 and 1.98 V | ±2% | -0.3059 to +1.5823% | -1.7502 to +2.1080% | -0.1739 to +1.8593% | missed at ss_cold |
+| nonlinearity, 1 to 10 uA | ≤ 1.5% | 0.56% | 0.23% | 1.21% | met |
+| duty cycle, 1 and 10 uA | 45 to 55% | 51.3 to 52.6% | 49.9 to 49.9% | 51.4 to 52.7% | met |
+| bias loop phase margin, codes 0 and 63 | ≥ 60 deg | 70.9 to 75.0 | 77.4 to 78.8 | 68.3 to 70.7 | met |
+| start-up at 1 uA | ≤ 5 us | 2.00 us | 2.71 us | 3.57 us | met |
+| bias settling | ≤ 5 us | 1.49 us | 1.72 us | 1.37 us | met |
+| supply current at 10 uA, less I_C | ≤ 60 uA | 45.4 uA |  |  | met |
 | trim step of R_bias, largest | ≤ 0.6% | 0.592% | 0.593% | 0.594% | met |
 | trim span of R_bias, below and above | ≥ 18% | 18.3 to 18.9% | 18.3 to 18.9% | 18.4 to 18.9% | met |
-| model against transistors at 5 uA, code 32 | ±1% |  |  |  | not measured |
-| jitter (stretch, estimate from .noise) | ≤ 500 ppm | 507 ppm | 463 ppm | 867 ppm | missed at tt, ff_hot |
-| model nonlinearity (stretch) | ≤ 0.75% |  |  |  | not measured |
+| model against transistors at 5 uA, code 32 | ±1% | -0.66% | -0.35% | -1.02% | missed at ff_hot |
+| jitter (stretch, estimate from .noise) | ≤ 500 ppm | 507 ppm | 463 ppm | 847 ppm | missed at tt, ff_hot |
+| model nonlinearity (stretch) | ≤ 0.75% | 0.39% | 0.13% | 0.91% | missed at ff_hot |
 
 The project adds rows of its own on the threshold circuit, the V_load regulator and the
 headroom of each stage. The headroom rows are taken at code 0 and code 63, at the corner's
@@ -109,18 +110,18 @@ supply and at 1.62 V, and give the least.
 | swing_mismatch, sigma over mean, 10 samples, tt | ≤ 0.65% | 0.85% |  |  | missed at tt |
 | overdrive_share | ≤ 15% | 26.6% | 25.1% | 33.9% | missed at tt, ss_cold, ff_hot |
 | hysteresis_drift, -40 and 125 C | ±0.5% | -2.72 to -0.10% | -0.62 to -0.45% | -5.34 to +0.90% | missed at tt, ss_cold, ff_hot |
-| delay_drift, rising and falling, -40 and 125 C | ±0.5 ns | -0.76 to +1.10 ns | -0.51 to +0.95 ns | -1.08 to +1.37 ns | missed at tt, ss_cold, ff_hot |
+| delay_drift, rising and falling, -40 and 125 C | ±0.5 ns | -0.76 to +1.11 ns | -0.51 to +0.95 ns | -1.08 to +1.37 ns | missed at tt, ss_cold, ff_hot |
 | threshold_delay, one way at 5 uA | ≤ 4 ns | 3.66 to 8.45 ns | 4.88 to 8.61 ns | 1.89 to 9.12 ns | missed at tt, ss_cold, ff_hot |
-| switching_delay, net of R_s | ±4 ns | +5.32 ns | +2.44 ns | +9.23 ns | missed at tt, ff_hot |
+| switching_delay, net of R_s | ±4 ns | +5.32 ns | +3.26 ns | +9.42 ns | missed at tt, ff_hot |
 | switch_leakage at 125 C | ≤ 0.1% | 0.0004 to 0.0011% | 0.0002 to 0.0011% | 0.0009 to 0.0013% | met |
 | vrt_step, V_rt during the edges | ≤ 3.4 mV | 5.0 mV | 3.7 mV | 12.3 mV | missed at tt, ss_cold, ff_hot |
 | regulator phase margin | ≥ 60 deg | 78.5 to 78.7 | 81.8 to 81.9 | 74.8 to 75.3 | met |
 | regulator impedance at 1 kHz | ≤ 155 Ohm | 39 to 39 Ohm | 44 to 44 Ohm | 52 to 52 Ohm | met |
-| regulator impedance, 1 kHz to 100 MHz | ≤ 155 Ohm | 4805 to 4831 Ohm | 4354 to 4378 Ohm | 5287 to 5299 Ohm | missed at tt, ss_cold, ff_hot |
+| regulator impedance, 1 kHz to 100 MHz | ≤ 155 Ohm | 4804 to 4830 Ohm | 4354 to 4377 Ohm | 5287 to 5299 Ohm | missed at tt, ss_cold, ff_hot |
 
-Code 32 now lies between the slow and fast corners (untrimmed -6.8% at ss_cold and +10.0%
-at ff_hot on the extracted core), and all 30 mismatch samples trim to within -0.28 to
-+0.59%. The switching delay no longer dominates the period, so the nonlinearity and duty
+Code 32 now lies between the slow and fast corners (untrimmed -7.1% at ss_cold and +9.7%
+at ff_hot on the extracted core), and all 30 mismatch samples trim to within -0.53 to
++0.41%. The switching delay no longer dominates the period, so the nonlinearity and duty
 cycle hold at ff_hot. What is left is the headroom window at ss_cold and 1.62 V, the
 decision pair in triode at the upper fold when hot (hysteresis drift at ff_hot and tt),
 and the wiring capacitance on vr, pa and pb, which doubles the fold's delay on the
@@ -272,8 +273,8 @@ whole procedure in simulation.
 Magic, OpenVAF and the PDK, and runs `make test`, which draws the core and compiles the
 model first. `make test` runs the tcltest suite, then the sign-off of the converter with
 that of the core beside it, and its last line is 'N passed, N failed'. On a clean clone
-with 8 cores and an empty HOME it took 55 min of wall time (run of 2026-12-25, commit
-1bfa68e). That is over the 30 minutes that CI aims at. Nearly all of it is the
+with 8 cores and an empty HOME it took 50 min 33 s of wall time (run of 2026-12-25, commit
+09cc0fc). That is over the 30 minutes that CI aims at. Nearly all of it is the
 converter's sign-off: the trim and drift benches simulate the extracted core at every
 corner, sample and temperature, and the threshold bench now runs three temperatures at a
 0.5 ns step at each corner, in both configurations, for the drift rows of the threshold
