@@ -15,10 +15,9 @@ Open
 Drift at 5 uA at ss_cold
    The trimmed gain at 5 uA moves by +2.108% at ss_cold, -40 C and 1.98 V (drift, whole
    run), against ±2%; the other eleven points lie from -1.75% to +1.86%. The trial run had
-   its one miss at ss_cold, 125 C and 1.62 V (-2.0008%), and the two runs differ only in
-   the bias loop's Miller capacitor, which moves the code the trim keeps at ss_cold from 46
-   to 47. Cause:
-   at the slow corner the frequency falls with temperature by about 3% over the range, and
+   its one miss at ss_cold, 125 C and 1.62 V (-2.0008%). For this row the two runs differ
+   only in the bias loop's Miller capacitor, which moves the code that the trim keeps at
+   ss_cold from 46 to 47. Cause: at the slow corner the frequency falls with temperature by about 3% over the range, and
    the charge mirror M7/M8 adds about +0.7% from 1.62 to 1.98 V, because M8 sees the supply
    on its V_SD while its diode M7 does not, so the spread of about 3.9% fills the ±2%
    window. Attempts:
