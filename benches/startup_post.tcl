@@ -10,8 +10,7 @@ lassign [waveform::read [file join $env(SIGNOFF_DIR) startup_1u.txt] 3] time out
 set level [expr {0.5 * $env(SIGNOFF_VDD)}]
 set edges [waveform::rising_edges $time $out $level]
 puts stderr "startup: [llength $edges] rising edges"
-set start [waveform::first_steady_edge $edges]
-puts "start_us = [expr {($start - $rampEnd) * 1e6}]"
+puts "start_us = [expr {[waveform::start_time $edges $rampEnd [lindex $time end]] * 1e6}]"
 
 # Settle the loop current and the PTAT source
 # Each converter edge couples a glitch of about 1.5% and 30 ns into rptat (extracted core),

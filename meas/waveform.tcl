@@ -77,6 +77,20 @@ proc waveform::first_steady_edge {edges {tolerance 0.02}} {
     return [lindex $edges $first]
 }
 
+# Time from the end of a supply ramp to the first steady rising edge, from the edges up to windowEnd
+proc waveform::start_time {edges rampEnd windowEnd} {
+    if {!($windowEnd > $rampEnd)} {
+        error "waveform: start_time needs a window that ends after the ramp"
+    }
+    set inside {}
+    foreach edge $edges {
+        if {$edge >= $rampEnd && $edge <= $windowEnd} {
+            lappend inside $edge
+        }
+    }
+    return [expr {[waveform::first_steady_edge $inside] - $rampEnd}]
+}
+
 # Time after which a signal stays within a share of its final value
 proc waveform::settle_time {time values {tolerance 0.01}} {
     if {[llength $time] != [llength $values] || [llength $time] < 2} {

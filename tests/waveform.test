@@ -83,6 +83,27 @@ test steady-1.6 {edges out of order fail} -body {
     waveform::first_steady_edge {0.0 1.0 2.0 4.0 3.0}
 } -returnCodes error -match glob -result {*not in time order}
 
+# Start after a supply ramp
+test start-1.1 {edges before the ramp and after the window are left out} -body {
+    waveform::start_time {0.5 1.5 2.0 3.0 4.0 5.0 6.0 9.0 9.5} 1.0 8.0
+} -result {1.0}
+
+test start-1.2 {a slow first period inside the window moves the start} -body {
+    waveform::start_time {3.0 6.0 7.0 8.0 9.0 10.0} 2.0 12.0
+} -result {4.0}
+
+test start-1.3 {the same edges measured from a later ramp give a shorter time} -body {
+    waveform::start_time {3.0 6.0 7.0 8.0 9.0 10.0} 2.5 12.0
+} -result {3.5}
+
+test start-1.4 {fewer than four edges inside the window fail} -body {
+    waveform::start_time {0.5 1.0 1.5 2.0 3.0 4.0 20.0 21.0} 1.8 10.0
+} -returnCodes error -match glob -result {*3 rising edges are too few*}
+
+test start-1.5 {a window that ends before the ramp fails} -body {
+    waveform::start_time {1.0 2.0 3.0 4.0 5.0} 3.0 2.0
+} -returnCodes error -match glob -result {*ends after the ramp}
+
 # Settling
 proc exponential {final start tau} {
     set time {}
