@@ -19,9 +19,17 @@ xmkbn2 nkb nc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.12
 xmp1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core PMOS diode = PTAT unit; l=4 for ratio accuracy, W/L=1/4 leaves pb above 0.36 V at ss/1.62 V
 xmp2 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core PMOS mirror, 1:1 with xmp1
 *
-* ---- start-up: inject into nb/nc until a copy of the core current charges sd; no static current afterwards ----
-xmsd sd pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.68 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ run detector, Ic copy (W/L of the PTAT unit) charges sd once the core conducts
-xcsd sd vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF hold: keeps sd at vss through the supply ramp so the injectors are on
+* ---- start-up: inject into nb/nc while sd is low; sd is an inverter on pb, so it is low whenever the core carries no current ----
+xmsd sd pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.68 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ run detector pull-up, Ic copy (W/L of the PTAT unit)
+xmsn_0 sd pb sn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ run detector pull-down, 1/8 of a 0.42/64 stack: about half of Ic with pb at vdd, at most 1/12 of Ic with the core running (least margin at 125 C and 1.98 V)
+xmsn_1 sn1 pb sn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsn_2 sn2 pb sn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsn_3 sn3 pb sn4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsn_4 sn4 pb sn5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsn_5 sn5 pb sn6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsn_6 sn6 pb sn7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsn_7 sn7 pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcsd sd vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF: holds sd low through a fast supply ramp, before pb is high enough to turn on the pull-down
 xmsi nb sd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injector into nb while sd is low; Vsg=0 once running
 xmsi2 nc sd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injector into the cascode bias so the cascode conducts at start
 *

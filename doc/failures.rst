@@ -293,6 +293,33 @@ missing_cap_plate was a listed miss
 Fixed
 -----
 
+Restart after a short power-off
+   At ss_cold the converter did not restart after the supply fell to 0 V for 1 us or
+   10 us: no steady oscillation within 13 us of either ramp's end (restart, sim at ss_cold
+   on commit 73dba6f), against 4.37 and 4.29 us at tt and 1.56 and 2.65 us at ff_hot.
+   Cause: the start-up detector node sd had no discharge path. It held 0.59 V and
+   0.52 V when the supply returned, so the injectors got too little V_SG to lift the
+   beta multiplier out of its zero-current state. With the supply up, nb at 0 V, pb at
+   vdd and sd at vdd, the bias block alone stayed off at all three corners (a deck of the
+   bias block with ideal loads, not kept in the project). Fix: sd is now an inverter on
+   pb. A pull-down stack of eight 0.42/8 NMOS with its gates on pb discharges sd whenever
+   the core carries no current, and xmsd, the Ic copy, holds sd at vdd once it runs. In
+   that deck the pull-down sinks 0.36 uA or more with pb at vdd and at most 1/12 of Ic
+   with the core running (55 nA against 0.66 uA at ss, 125 C, 1.98 V), and the forced-off
+   state starts at every corner. restart then gives 4.48 and 4.31 us at ss_cold, 2.39
+   and 3.58 us at tt and 3.10 and 3.11 us at ff_hot (sims at each corner).
+
+   The start-up figure at ss_cold moved from 2.71 us to 4.53 us (startup, sim at
+   ss_cold). The oscillation starts at about the same time, but its first period is now
+   3.1% longer than the final one, because vrt is 2.4% above its final value at the first
+   edge, so the figure takes the second edge. It was 1.7% short before, inside the 2% that
+   the start time allows. The level's settling at the flag's release thus decides the
+   start-up figure to within one period. These variants were tried at ss_cold: a pull-down
+   of four units (4.27 us), of two 0.42/16 units or of eight units without the 32 fF
+   capacitor or with it to vdd (first period 3.4 to 4.1% long), and injectors of
+   0.42/4 (2.85 us, but 3.51 us at tt with a first period 3.3% short) or of 0.42/8
+   (3.68 us). The injectors stay at 0.42/2.
+
 Delay bench turned on the threshold
    The model bench failed at ff_hot in the trial run: the delay bench gave -206 ns for
    the falling delay at 1 uA and +579 ns for the rising one. The threshold deck read
