@@ -30,7 +30,7 @@ xmsn_5 sn5 pb sn6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.121
 xmsn_6 sn6 pb sn7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsn_7 sn7 pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcsd sd vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF: holds sd low through a fast supply ramp, before pb is high enough to turn on the pull-down
-xmsi nb sd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injector into nb while sd is low; Vsg=0 once running
+xmsi nb sd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injector into nb while sd is low; off once running, with sd within 20 mV of vdd
 xmsi2 nc sd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injector into the cascode bias so the cascode conducts at start
 *
 * ---- OTA: LVT PMOS pair, NMOS mirror load, NMOS second stage, Miller C with poly nulling R ----

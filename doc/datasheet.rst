@@ -18,8 +18,10 @@ This datasheet describes the third cut. The specification describes the mirror g
 PMOS ratio. Here it is an NMOS fold: the bias block's PMOS outputs feed m I_T + k I_PTAT
 into a cascoded NMOS mirror of 16 output units over 4, whose output carries I_sw. A PMOS
 ratio folded 1:1 would draw the swing current twice, about 32 uA in all, and the supply row
-of 60 uA would not hold. Two binding figures are not met yet: the drift at ss_cold, -40 C
-and 1.98 V (+2.11% against ±2%) and the model's agreement at ff_hot (-1.02% against ±1%). The results tables
+of 60 uA would not hold. Two binding figures are not met yet in the run of commit 09cc0fc: the drift at ss_cold, -40 C
+and 1.98 V (+2.11% against ±2%) and the model's agreement at ff_hot (-1.02% against ±1%).
+The run of commit 985a760 read the drift at -2.51% at ss_cold, 125 C and 1.62 V, a figure
+taken while the level block still settles (design failures record). The results tables
 say which, and the project's pending list gives the reason for each.
 
 Pins
@@ -34,7 +36,8 @@ Pins
      - Function
    * - vdd, vss
      - supply
-     - 1.62 to 1.98 V, ramped from 0 in 1 us or slower
+     - 1.62 to 1.98 V, ramped from 0 in 1 us or slower; after a power-off the converter
+       starts again as from cold
    * - iin
      - input
      - sensor current, 1 to 10 uA into the pin; the pin sits at about 0.63 to 0.75 V
@@ -89,7 +92,9 @@ Results
 -------
 
 Every figure below comes from one run, ``.ci/run`` on a clean clone of commit 09cc0fc
-(``make test``, 2026-12-25), unless the table says otherwise. The transistor figures
+(``make test``, 2026-12-25), unless the table says otherwise. The start-up, bias settling
+and restart rows come from ``.ci/run`` on a clean clone of commit 985a760
+(2026-12-26), after the start-up detector was mended. The transistor figures
 simulate the core from its extracted layout and bias, level, tap_selector, input_mirror
 and output_buffer from their schematics, which are not drawn yet; the sign-off tool labels
 them as schematic figures for that reason. The model figures come from the Verilog-A model
@@ -158,15 +163,27 @@ process and passives.
      - met
    * - Start-up at 1 uA
      - ≤ 5 us
-     - 2.00 us
-     - 2.71 us
-     - 3.57 us
+     - 1.99 us
+     - 4.53 us
+     - 3.00 us
      - met
    * - Bias settling
      - ≤ 5 us
-     - 1.49 us
-     - 1.72 us
-     - 1.37 us
+     - 1.57 us
+     - 1.74 us
+     - 1.45 us
+     - met
+   * - Start-up at 1 uA after 1 us at 0 V (project's own row)
+     - ≤ 5 us
+     - 2.39 us
+     - 4.48 us
+     - 3.10 us
+     - met
+   * - Start-up at 1 uA after 10 us at 0 V (project's own row)
+     - ≤ 5 us
+     - 3.58 us
+     - 4.31 us
+     - 3.11 us
      - met
    * - Supply current at 10 uA, less I_C
      - ≤ 60 uA

@@ -23,7 +23,8 @@ the CI run of 2026-12-25 (``make test``) named in the README, which simulates th
 core with the other blocks as schematics, at tt, ss_cold and ff_hot. For the groups of
 the second cut and before, it is the run of commit 9f94dde; for T and U it is the run of
 the third cut named in the README. "trial run" is the clean-clone run of commit 1bfa68e,
-the first whole run of the third cut. "sim at tt" is
+the first whole run of the third cut, and "restart run" the clean-clone run of commit
+985a760 named in the README. "sim at tt" is
 ``signoff sim signoff/kavrelaxcco.toml BENCH --corner tt``. Figures of the first cut are
 marked so; they come from the first cut's whole run on the schematic.
 
@@ -444,3 +445,23 @@ points on the kit. No block or loop was simulated in that review.
      - The budget is replaced by the measured figure.
      - supply_current, whole run: 45.4 uA at tt.
 
+Restart after a power-off
+-------------------------
+
+This case was found by a restart simulation of the circuit as built, not in a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At ss_cold, after 1 or 10 us at 0 V, the detector node kept its charge
+       and the converter did not restart.
+     - serious
+     - The detector is an inverter on pb with a long NMOS pull-down.
+     - restart, restart run: at most 4.48 us.

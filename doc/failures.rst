@@ -33,6 +33,31 @@ Drift at 5 uA at ss_cold
    A cascode on M8 does not fit above the upper threshold at 1.62 V. The row stays
    pending.
 
+   In the restart run the same code 47 at ss_cold gave -2.5084% at 125 C, 1.62 V and
+   +2.0534% at -40 C, 1.98 V. The bench reads eight periods from 6 us after the ramp while
+   the level block still settles, so the start-up detector's mend moved these figures
+   (next entry).
+
+Frequencies read while the level settles
+   Every bench that counts periods from 6 us after the supply ramp (convert, sweep, trim,
+   drift) reads them while vrt and vload still settle from the start-up. At ss_cold, code
+   47, 5 uA, 125 C and 1.62 V, with a 0.5 ns step, the eight periods from 6 us give
+   3.1097 MHz with the mended start-up detector and 3.1240 MHz with the previous one,
+   while the eight periods from 12 us give 3.1154 and 3.1157 MHz. At 27 C and 1.8 V the
+   late window gives 3.1764 and 3.1756 MHz. These are drift decks of the restart run
+   rerun by ngspice alone with a longer transient. The settled drift at that point is
+   -1.92% and -1.89%, against -2.15% and -1.59% from 6 us. Not fixed: a later window
+   costs run time at every corner, sample and temperature of the trim and drift benches.
+
+Second operating point of the level block
+   The jitter bench takes an operating point with the ramp held low. With the previous
+   start-up detector, ngspice's operating point at tt had vrt at 0.39 V instead of
+   1.11 V with the bias block running (nb 0.550 V in both), and the jitter estimate read
+   507 ppm from that state (whole run). With the mended detector the same deck finds
+   vrt at 1.11 V and 695 ppm (jitter, sims at tt of both circuits). The level block thus
+   has a second DC state. No transient run has been seen to reach it: the start-up decks
+   that recorded vrt at tt, ss_cold and ff_hot settle it at its running value.
+
 Headroom window at ss_cold and 1.62 V
    At ss, -40 C and 1.62 V the stack of vlow, the swing at code 0, R_top and the pass
    device fills the supply, while vlow must also lift the decision tail and, through

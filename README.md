@@ -19,8 +19,9 @@ the converter simulates its extracted netlist; bias, level, tap_selector, input_
 output_buffer are not drawn yet and are simulated from their schematics. A Verilog-A model
 (`model/kavrelaxcco.va`) takes its parameters from block benches at each corner. Every
 binding row of the specification is met at every corner and mismatch sample except the
-drift at one point (ss_cold, -40 C, 1.98 V: +2.11% against ±2%) and the model's
-agreement at ff_hot (-1.02% against ±1%); several of the project's own rows on the
+drift at ss_cold (+2.11% at -40 C, 1.98 V in the whole run, -2.51% at 125 C, 1.62 V and
++2.05% at -40 C, 1.98 V in the restart run, against ±2%) and the model's agreement at
+ff_hot (-1.02% against ±1%); several of the project's own rows on the
 threshold circuit are still missed. Each miss is listed in `signoff/pending` with its best
 figure, and the project's design failures record (Design failures, section Open) gives
 the attempts.
@@ -67,8 +68,10 @@ and the area.
 ## Results
 
 Figures from `.ci/run` on a clean clone of commit 09cc0fc on 2026-12-25 (the "whole run"
-below; 50 min 33 s on 8 cores). The commits after it change only the documents and
-factor one helper out of the layout script, whose extracted netlist stays identical. The core is simulated from its extracted netlist, the other
+below; 50 min 33 s on 8 cores), except the start-up, bias settling and restart rows. Those
+come from the run of the start-up detector's mend, `.ci/run` on a clean clone of commit
+985a760 (the "restart run", 87 min 3 s on 8 cores), which is also the run of record
+for CI time. The core is simulated from its extracted netlist, the other
 blocks from their schematics, so `signoff` labels every figure as a schematic one. The
 model rows compare the Verilog-A model, with parameters from block benches of the same
 run, against those transistors. Corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V,
@@ -84,8 +87,8 @@ high R and C) and ff_hot (ff, 125 C, 1.98 V, low R and C).
 | nonlinearity, 1 to 10 uA | ≤ 1.5% | 0.56% | 0.23% | 1.21% | met |
 | duty cycle, 1 and 10 uA | 45 to 55% | 51.3 to 52.6% | 49.9 to 49.9% | 51.4 to 52.7% | met |
 | bias loop phase margin, codes 0 and 63 | ≥ 60 deg | 70.9 to 75.0 | 77.4 to 78.8 | 68.3 to 70.7 | met |
-| start-up at 1 uA | ≤ 5 us | 2.00 us | 2.71 us | 3.57 us | met |
-| bias settling | ≤ 5 us | 1.49 us | 1.72 us | 1.37 us | met |
+| start-up at 1 uA | ≤ 5 us | 1.99 us | 4.53 us | 3.00 us | met |
+| bias settling | ≤ 5 us | 1.57 us | 1.74 us | 1.45 us | met |
 | supply current at 10 uA, less I_C | ≤ 60 uA | 45.4 uA |  |  | met |
 | trim step of R_bias, largest | ≤ 0.6% | 0.592% | 0.593% | 0.594% | met |
 | trim span of R_bias, below and above | ≥ 18% | 18.3 to 18.9% | 18.3 to 18.9% | 18.4 to 18.9% | met |
@@ -104,6 +107,8 @@ supply and at 1.62 V, and give the least.
 | steering_headroom, across the input mirror at 10 uA | ≥ 0.3 V | 0.218 V | 0.205 V | 0.237 V | missed at tt, ss_cold, ff_hot |
 | fold_headroom, fold output device | ≥ 0.1 V | 0.085 V | 0.086 V | 0.059 V | missed at tt, ss_cold, ff_hot |
 | fold_cascode_headroom | ≥ 0.1 V | 0.040 V | 0.052 V | 0.022 V | missed at tt, ss_cold, ff_hot |
+| restart_short, start-up after 1 us at 0 V | ≤ 5 us | 2.39 us | 4.48 us | 3.10 us | met |
+| restart_long, start-up after 10 us at 0 V | ≤ 5 us | 3.58 us | 4.31 us | 3.11 us | met |
 | pass_headroom, V_load pass device | ≥ 0.1 V | 0.239 V | 0.204 V | 0.271 V | met |
 | decision_headroom, M2 at the upper fold | ≥ 5 U_T | 15.0 U_T | 25.7 U_T | 6.3 U_T | met |
 | swing_supply, swing from 1.62 to 1.98 V | ±0.2% | +0.054% | +0.058% | +0.075% | met |
@@ -134,6 +139,23 @@ core (threshold, whole run). The design failures
 record has the causes and attempts, and the design review (Design review) gives the
 findings, T1 to T5 for the plan's third cut and U1 to U6 for the circuit as built, with
 the run that covers each.
+
+The converter starts again after the supply has fallen to 0 V. The bias block's start-up
+detector is an inverter on the PTAT mirror's gate line, so its injectors act whenever the
+bias core carries no current, whatever the detector node held before. The restart rows
+switch the supply off for 1 us and for 10 us at 1 uA. At ss_cold the first period after
+start-up is 3.1% longer than the final one while vrt settles, so the start-up figure there
+counts from the second edge; the design failures record (Restart after a short power-off)
+gives the runs.
+
+The restart run gave the same verdict on every row as the whole run, but moved some
+figures that are read from 6 us after the supply ramp. The drift at 5 uA read -2.51% at
+ss_cold, 125 C, 1.62 V and +2.05% at ss_cold, -40 C, 1.98 V. A deck of that 125 C point
+at a 0.5 ns step, read 12 us after the ramp, gives -1.92% for the mended circuit and
+-1.89% for the previous one, so the drift bench reads the frequency while the level block
+is still settling, and the mend changed only that transient. The jitter estimate at tt
+became 695 ppm, because the previous circuit's operating point for it had vrt at 0.39 V
+instead of 1.11 V. The design failures record has both.
 
 Three circuit faults are planted, each a patch that the run applies to a copy, and all
 three are caught by function_typical: input_mirror_length (the input mirror's output
@@ -273,8 +295,11 @@ whole procedure in simulation.
 Magic, OpenVAF and the PDK, and runs `make test`, which draws the core and compiles the
 model first. `make test` runs the tcltest suite, then the sign-off of the converter with
 that of the core beside it, and its last line is 'N passed, N failed'. On a clean clone
-with 8 cores and an empty HOME it took 50 min 33 s of wall time (run of 2026-12-25, commit
-09cc0fc). That is over the 30 minutes that CI aims at. Nearly all of it is the
+with 8 cores and an empty HOME it took 87 min 3 s of wall time and 613 CPU-minutes (restart
+run of 2026-12-26, commit 985a760); the run of commit 09cc0fc took 50 min 33 s on the
+machine of that day. Both are over the 30 minutes and 240 CPU-minutes that CI aims at,
+and the threshold bench's run at each corner takes 20 to 22 minutes, over the 5 minutes
+that one ngspice run should take. Nearly all of it is the
 converter's sign-off: the trim and drift benches simulate the extracted core at every
 corner, sample and temperature, and the threshold bench now runs three temperatures at a
 0.5 ns step at each corner, in both configurations, for the drift rows of the threshold
