@@ -31,10 +31,10 @@ xdut vdd 0 iin vref trim0 trim1 trim2 trim3 trim4 trim5 out kavrelaxcco
 cload out 0 0.2p
 
 .control
-save v(out) v(xdut.xbias.sd) v(xdut.xbias.nb)
+save v(out) v(xdut.xbias.sd)
 
 * Run both power-offs in one transient
 tran 5n 47.4u
-wrdata restart_1u.txt v(out) v(xdut.xbias.sd) v(xdut.xbias.nb)
+wrdata restart_1u.txt v(out) v(xdut.xbias.sd)
 .endc
 .end

@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] .. meas waveform.tcl]
 # Ramp ends and the next fall, as the deck's supply steps them
 set restarts {short 10.2e-6 23.2e-6 long 34.4e-6 47.4e-6}
 
-lassign [waveform::read [file join $env(SIGNOFF_DIR) restart_1u.txt] 3] time out detector core
+lassign [waveform::read [file join $env(SIGNOFF_DIR) restart_1u.txt] 2] time out detector
 set edges [waveform::rising_edges $time $out [expr {0.5 * $env(SIGNOFF_VDD)}]]
 puts stderr "restart: [llength $edges] rising edges"
 
