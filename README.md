@@ -148,7 +148,7 @@ start-up is 3.1% longer than the final one while vrt settles, so the start-up fi
 counts from the second edge; the design failures record (Restart after a short power-off)
 gives the runs.
 
-The restart run gave the same verdict on every row as the whole run, but moved some
+The restart run gave the same verdict as the whole run on every row that both judge, but moved some
 figures that are read from 6 us after the supply ramp. The drift at 5 uA read -2.51% at
 ss_cold, 125 C, 1.62 V and +2.05% at ss_cold, -40 C, 1.98 V. A deck of that 125 C point
 at a 0.5 ns step, read 12 us after the ramp, gives -1.92% for the mended circuit and
