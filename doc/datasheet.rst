@@ -18,11 +18,12 @@ This datasheet describes the third cut. The specification describes the mirror g
 PMOS ratio. Here it is an NMOS fold: the bias block's PMOS outputs feed m I_T + k I_PTAT
 into a cascoded NMOS mirror of 16 output units over 4, whose output carries I_sw. A PMOS
 ratio folded 1:1 would draw the swing current twice, about 32 uA in all, and the supply row
-of 60 uA would not hold. Two binding figures are not met yet in the run of commit 09cc0fc: the drift at ss_cold, -40 C
-and 1.98 V (+2.11% against ±2%) and the model's agreement at ff_hot (-1.02% against ±1%).
-The run of commit 985a760 read the drift at -2.51% at ss_cold, 125 C and 1.62 V, a figure
-taken while the level block still settles (design failures record). The results tables
-say which, and the project's pending list gives the reason for each.
+of 60 uA would not hold. Two binding rows are not met yet. The drift row fails at
+ff_hot, 125 C and 1.98 V, at a converged time step (+2.27% against ±2%, step check under
+Results); the drift figures of the results table were taken at a 2 ns step, which is not
+converged, and put the miss at ss_cold instead. The model's agreement misses at ff_hot
+(-1.02% against ±1%, run of commit 09cc0fc). The project's pending list gives the reason
+for each.
 
 Pins
 ----
@@ -40,8 +41,9 @@ Pins
        starts again as from cold
    * - iin
      - input
-     - sensor current, 1 to 10 uA into the pin; the pin sits at about 0.63 to 0.75 V
-       (0.70 V at 5 uA, tt)
+     - sensor current, 1 to 10 uA into the pin; at 5 uA the pin sits at 0.63 to 0.75 V
+       over the corners (0.70 V at tt). It is lower at 1 uA and higher at 10 uA: 0.48 V
+       at 1 uA, ff_hot, to 0.86 V at 10 uA, ss_cold (pin check)
    * - vref
      - input
      - 0.2 V reference into an OTA gate; no DC current
@@ -103,6 +105,13 @@ corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, high R and C) and ff_h
 125 C, 1.98 V, low R and C). The trim rows are taken at 27 C and 1.8 V with the corner's
 process and passives.
 
+Two smaller runs of 2026-12-26 simulate the same circuit by ngspice alone, from the corner
+files and netlists of the run of commit 985a760. The "step check" trims at 27 C and 1.8 V
+at a 0.5 ns step and reads the drift at 5 uA from eight periods 12 us after the supply
+ramp, at 0.5 and 0.25 ns, at the ss and ff points of the drift row; tt was not rerun. The
+"pin check" reads the mean voltage of iin from 6 to 8 us at 1, 5 and 10 uA, code 32, at
+each corner, at a 2 ns step.
+
 .. list-table::
    :header-rows: 1
    :widths: 34 12 16 16 16 14
@@ -125,24 +134,25 @@ process and passives.
      - -7.15%
      - +9.69%
      - met
-   * - Gain after trim, nominal
+   * - Gain after trim (2 to 8 uA slope), nominal
      - ±0.75%
      - -0.45%
      - +0.36%
      - +0.18%
      - met
-   * - Gain after trim, 10 mismatch samples a corner
+   * - Gain after trim (2 to 8 uA slope), 10 mismatch samples a corner
      - ±0.75%
      - -0.53 to +0.22%
      - -0.37 to +0.41%
      - -0.30 to +0.39%
      - met
-   * - Drift at 5 uA, -40 and 125 C, 1.62 and 1.98 V
+   * - Drift at 5 uA, -40 and 125 C, 1.62 and 1.98 V, at a 2 ns step, which is not
+       converged
      - ±2%
      - -0.3059 to +1.5823%
      - -1.7502 to +2.1080%
      - -0.1739 to +1.8593%
-     - missed at ss_cold
+     - missed; at a converged step it fails at ff_hot (125 C, 1.98 V)
    * - Nonlinearity, 1 to 10 uA
      - ≤ 1.5%
      - 0.56%
@@ -221,6 +231,21 @@ process and passives.
      - 0.13%
      - 0.91%
      - missed at ff_hot
+
+The drift row's figures above come from a 2 ns maximum time step, which is not converged:
+at ss, code 47 reads a gain error of -0.09% at 2 ns (run of commit 985a760) and -1.31% at
+0.5 ns (step check). At a 0.5 ns step the trim keeps code 21 at ff and 49 at ss, and the
+drift at ff_hot, 125 C and 1.98 V is +2.27% at 0.25 ns (+2.29% at 0.5 ns), so the row
+fails there. The frequency at ff rises both with temperature and with supply, and the two
+add at that point; the other ff points lie from +0.23% to +1.54% at 0.5 ns. At ss_cold the
+drift lies from -1.81% (125 C, 1.62 V) to +1.94% (-40 C, 1.98 V) at 0.25 ns, with the
+other two points between at 0.5 ns, inside the limit when read after the level block has
+settled; read from 6 us, as the drift bench does, the 125 C, 1.62 V point gives -2.10%.
+Halving the step from 0.5 to 0.25 ns moves each of these frequencies by at most 0.06%. The
+other frequency benches step by 2 to 5 ns as well: at tt, code 32 and 10 uA the sweep
+reads 6.267 MHz at 2 ns (run of commit 985a760) and 6.152 MHz at 0.5 ns (that deck rerun
+by ngspice alone), so the untrimmed gain, gain after trim, nonlinearity, duty cycle and
+f/I figures also rest on steps that are not converged.
 
 The output frequency at code 32 before trim, and the intercept of the best-fit line over
 the five currents of the nonlinearity row, are given below for a user who reads the sensor
@@ -316,9 +341,10 @@ A worked example from the run above, at the ss process corner with high passives
      -
      - code 47, gain error +0.36%
 
-One code moves the gain by about 0.6%, a little more than the 0.59% step of R_bias at the
-low codes, because V_HYST moves by the swing less the decision's share. The code chosen
-therefore leaves up to about half a code of the ±0.75% window.
+One unit of the R_bias string is 0.59% of R_bias at code 32 but 0.73% of its value at
+code 0 (R(k) = 137 + k units), so the gain moves most per code at the low codes; V_HYST
+moves by the swing less the decision's share, which adds a little to each step. The code
+chosen therefore leaves up to about half a code of the ±0.75% window.
 
 Error budget
 ------------

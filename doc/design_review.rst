@@ -23,8 +23,8 @@ the CI run of 2026-12-25 (``make test``) named in the README, which simulates th
 core with the other blocks as schematics, at tt, ss_cold and ff_hot. For the groups of
 the second cut and before, it is the run of commit 9f94dde; for T and U it is the run of
 the third cut named in the README. "trial run" is the clean-clone run of commit 1bfa68e,
-the first whole run of the third cut, and "restart run" the clean-clone run of commit
-985a760 named in the README. "sim at tt" is
+the first whole run of the third cut; "restart run" is the clean-clone run of commit
+985a760 and "step check" the run of that name, both named in the README. "sim at tt" is
 ``signoff sim signoff/kavrelaxcco.toml BENCH --corner tt``. Figures of the first cut are
 marked so; they come from the first cut's whole run on the schematic.
 
@@ -431,13 +431,14 @@ points on the kit. No block or loop was simulated in that review.
        the overdrive term moves with temperature.
      - moderate
      - A tail current that does not grow as T. Not built.
-     - hysteresis_drift, whole run: -5.3% at ff_hot, open; drift at ff_hot within
-       -0.17 to +1.86%, met there.
+     - hysteresis_drift, whole run: -5.3% at ff_hot, open; drift at ff_hot, 125 C,
+       1.98 V, step check: +2.27%, open.
    * - U5
      - At 125 C and 10 uA, code 63, M5 still carries 2.2% of I_C while it should be off.
      - minor
      - Wider M5/M6 would add gate capacitance on vr. Not built.
-     - drift and duty_cycle at ff_hot, whole run: within -0.17 to +1.86% and 51.4 to 52.7%, met.
+     - duty_cycle at ff_hot, whole run: 51.4 to 52.7%, met; drift at ff_hot, step check:
+       +2.27% at 125 C, 1.98 V, open.
    * - U6
      - The supply budget counts the ilevel feed twice and the buffer at 3 uA instead of
        4.5 uA.

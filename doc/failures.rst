@@ -7,20 +7,28 @@ that made it. "sim at tt" is ``signoff sim signoff/kavrelaxcco.toml BENCH --corn
 "whole run" is the ``make test`` run named in the README, on the extracted core; "trial
 run" is the clean-clone ``.ci/run`` of commit 1bfa68e, the first whole run of the third
 cut. "schematic deck at 27 C" is the threshold deck run by ngspice alone on the schematic
-core at the corner's process, at one temperature, with the kit's library.
+core at the corner's process, at one temperature, with the kit's library. "restart run" and
+"step check" are the runs of those names in the README.
 
 Open
 ----
 
-Drift at 5 uA at ss_cold
-   The trimmed gain at 5 uA moves by +2.108% at ss_cold, -40 C and 1.98 V (drift, whole
-   run), against ±2%; the other eleven points lie from -1.75% to +1.86%. The trial run had
-   its one miss at ss_cold, 125 C and 1.62 V (-2.0008%). For this row the two runs differ
-   only in the bias loop's Miller capacitor, which moves the code that the trim keeps at
-   ss_cold from 46 to 47. Cause: at the slow corner the frequency falls with temperature by about 3% over the range, and
-   the charge mirror M7/M8 adds about +0.7% from 1.62 to 1.98 V, because M8 sees the supply
-   on its V_SD while its diode M7 does not, so the spread of about 3.9% fills the ±2%
-   window. Attempts:
+Drift at 5 uA at ff_hot
+   At a converged time step the trimmed gain at 5 uA moves by +2.27% at ff_hot, 125 C and
+   1.98 V (0.25 ns; +2.29% at 0.5 ns; step check), against ±2%. At ff the frequency rises
+   both with temperature and with supply, and the two add at that point: the other three
+   points give +0.23% (-40 C, 1.62 V), +1.07% (-40 C, 1.98 V) and +1.54% (125 C, 1.62 V)
+   at 0.5 ns. No attempt has been made at ff_hot yet.
+
+   The drift bench's 2 ns step (Time step of the frequency benches) put the miss at
+   ss_cold instead: +2.108% at -40 C and 1.98 V in the whole run, -2.5084% at 125 C,
+   1.62 V and +2.0534% at -40 C, 1.98 V in the restart run, with ff_hot inside. At a
+   converged step and read after the level block has settled, ss_cold lies from -1.81%
+   (125 C, 1.62 V) to +1.94% (-40 C, 1.98 V) at 0.25 ns (step check), close to both
+   limits. Cause of that spread: at the slow corner the frequency falls with temperature
+   by about 3% over the range, and the charge mirror M7/M8 adds about +0.7% from 1.62 to
+   1.98 V, because M8 sees the supply on its V_SD while its diode M7 does not. Attempts on
+   the slow corner, judged at the 2 ns step:
 
    1. Three PTAT half-units in the swing feed instead of two: V_HYST drift at tt went
       from +1.01% / -2.04% to +0.96% / -1.29% at -40 / 125 C (threshold, sim at tt,
@@ -33,11 +41,6 @@ Drift at 5 uA at ss_cold
    A cascode on M8 does not fit above the upper threshold at 1.62 V. The row stays
    pending.
 
-   In the restart run the same code 47 at ss_cold gave -2.5084% at 125 C, 1.62 V and
-   +2.0534% at -40 C, 1.98 V. The bench reads eight periods from 6 us after the ramp while
-   the level block still settles, so the start-up detector's mend moved these figures
-   (next entry).
-
 Frequencies read while the level settles
    Every bench that counts periods from 6 us after the supply ramp (convert, sweep, trim,
    drift) reads them while vrt and vload still settle from the start-up. At ss_cold, code
@@ -48,6 +51,25 @@ Frequencies read while the level settles
    rerun by ngspice alone with a longer transient. The settled drift at that point is
    -1.92% and -1.89%, against -2.15% and -1.59% from 6 us. Not fixed: a later window
    costs run time at every corner, sample and temperature of the trim and drift benches.
+
+Time step of the frequency benches
+   The benches that count periods step by 2 to 5 ns: the trim and drift benches by at most
+   2 ns, the convert deck by 5 ns at 2 uA and 2 ns at 8 uA, the sweep deck by 5 ns at 1
+   and 3.25 uA and 2 ns above. The rows function, trimmed_gain, trimmed_gain_mismatch,
+   nonlinearity, duty_cycle and drift are judged on these steps, and none of the steps is
+   converged where it was checked:
+
+   - At ss, 27 C, 1.8 V, code 47, the 2 to 8 uA slope reads -0.09% at 2 ns (restart run)
+     and -1.31% at 0.5 ns (step check), so the trim keeps code 47 where 49 is the nearest
+     at 0.5 ns; at ff it keeps 18 where 21 is the nearest.
+   - At tt, code 32, 10 uA, the sweep deck reads 6.267 MHz at 2 ns (restart run) and
+     6.152 MHz at 0.5 ns (the restart run's sweep deck at 10 uA, rerun by ngspice alone
+     on 2026-12-26).
+
+   Between 0.5 and 0.25 ns the frequency at 5 uA moves by at most 0.06% (step check); the
+   10 uA point was not run at 0.25 ns. Not fixed: at 0.5 ns the trim and drift decks took
+   1.3 to 2 times as long per simulated microsecond as at 2 ns (step check against the
+   restart run), and the run is already over its CI budget.
 
 Second operating point of the level block
    The jitter bench takes an operating point with the ramp held low. With the previous

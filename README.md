@@ -19,12 +19,12 @@ the converter simulates its extracted netlist; bias, level, tap_selector, input_
 output_buffer are not drawn yet and are simulated from their schematics. A Verilog-A model
 (`model/kavrelaxcco.va`) takes its parameters from block benches at each corner. Every
 binding row of the specification is met at every corner and mismatch sample except the
-drift at ss_cold (+2.11% at -40 C, 1.98 V in the whole run, -2.51% at 125 C, 1.62 V and
-+2.05% at -40 C, 1.98 V in the restart run, against ±2%) and the model's agreement at
-ff_hot (-1.02% against ±1%); several of the project's own rows on the
-threshold circuit are still missed. Each miss is listed in `signoff/pending` with its best
-figure, and the project's design failures record (Design failures, section Open) gives
-the attempts.
+drift and the model's agreement at ff_hot (-1.02% against ±1%). The drift row fails at
+ff_hot, 125 C and 1.98 V, at a converged time step (+2.27% against ±2%, step check); the
+drift bench's 2 ns step is not converged and puts its miss at ss_cold instead. Several of
+the project's own rows on the threshold circuit are still missed. Each miss is listed in
+`signoff/pending` with its best figure, and the project's design failures record (Design
+failures, section Open) gives the attempts.
 
 The datasheet (`doc/datasheet.rst`) is the user guide: pins, operating conditions, the
 trim procedure with a worked example, results at each corner, the error budget, the model
@@ -71,7 +71,9 @@ Figures from `.ci/run` on a clean clone of commit 09cc0fc on 2026-12-25 (the "wh
 below; 50 min 33 s on 8 cores), except the start-up, bias settling and restart rows. Those
 come from the run of the start-up detector's mend, `.ci/run` on a clean clone of commit
 985a760 (the "restart run", 87 min 3 s on 8 cores), which is also the run of record
-for CI time. The core is simulated from its extracted netlist, the other
+for CI time. The "step check" is a set of drift and trim decks of the restart run, rerun
+by ngspice alone with longer transients at a 0.5 ns and a 0.25 ns step on 2026-12-26
+(see below). The core is simulated from its extracted netlist, the other
 blocks from their schematics, so `signoff` labels every figure as a schematic one. The
 model rows compare the Verilog-A model, with parameters from block benches of the same
 run, against those transistors. Corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V,
@@ -81,9 +83,9 @@ high R and C) and ff_hot (ff, 125 C, 1.98 V, low R and C).
 |---|---|---|---|---|---|
 | untrimmed gain error at code 32, tt | ±18% | -0.81% |  |  | met |
 | the same at every corner | ±18% | -0.81% | -7.15% | +9.69% | met |
-| gain after trim, nominal | ±0.75% | -0.45% | +0.36% | +0.18% | met |
-| gain after trim, 10 mismatch samples a corner | ±0.75% | -0.53 to +0.22% | -0.37 to +0.41% | -0.30 to +0.39% | met |
-| drift at 5 uA, -40 and 125 C, 1.62 and 1.98 V | ±2% | -0.3059 to +1.5823% | -1.7502 to +2.1080% | -0.1739 to +1.8593% | missed at ss_cold |
+| gain after trim (2 to 8 uA slope), nominal | ±0.75% | -0.45% | +0.36% | +0.18% | met |
+| gain after trim (2 to 8 uA slope), 10 mismatch samples a corner | ±0.75% | -0.53 to +0.22% | -0.37 to +0.41% | -0.30 to +0.39% | met |
+| drift at 5 uA, -40 and 125 C, 1.62 and 1.98 V, at a 2 ns step, which is not converged | ±2% | -0.3059 to +1.5823% | -1.7502 to +2.1080% | -0.1739 to +1.8593% | missed; at a converged step it fails at ff_hot (125 C, 1.98 V) |
 | nonlinearity, 1 to 10 uA | ≤ 1.5% | 0.56% | 0.23% | 1.21% | met |
 | duty cycle, 1 and 10 uA | 45 to 55% | 51.3 to 52.6% | 49.9 to 49.9% | 51.4 to 52.7% | met |
 | bias loop phase margin, codes 0 and 63 | ≥ 60 deg | 70.9 to 75.0 | 77.4 to 78.8 | 68.3 to 70.7 | met |
@@ -148,14 +150,30 @@ start-up is 3.1% longer than the final one while vrt settles, so the start-up fi
 counts from the second edge; the design failures record (Restart after a short power-off)
 gives the runs.
 
-The restart run gave the same verdict as the whole run on every row that both judge, but moved some
-figures that are read from 6 us after the supply ramp. The drift at 5 uA read -2.51% at
-ss_cold, 125 C, 1.62 V and +2.05% at ss_cold, -40 C, 1.98 V. A deck of that 125 C point
-at a 0.5 ns step, read 12 us after the ramp, gives -1.92% for the mended circuit and
--1.89% for the previous one, so the drift bench reads the frequency while the level block
-is still settling, and the mend changed only that transient. The jitter estimate at tt
-became 695 ppm, because the previous circuit's operating point for it had vrt at 0.39 V
-instead of 1.11 V. The design failures record has both.
+The restart run gave the same verdict as the whole run on every row that both judge, but
+moved some figures that are read from 6 us after the supply ramp, while the level block
+still settles: the drift at 5 uA read -2.51% at ss_cold, 125 C, 1.62 V and +2.05% at
+ss_cold, -40 C, 1.98 V. The jitter estimate at tt became 695 ppm, because the previous
+circuit's operating point for it had vrt at 0.39 V instead of 1.11 V. The design failures
+record has both.
+
+The drift figures in the table come from a 2 ns maximum time step, which is not converged.
+At 27 C and 1.8 V the step check trims at a 0.5 ns step and keeps code 21 at ff (gain
+error -0.002%) and code 49 at ss (-0.31%), where the drift bench of the restart run kept
+18 and 47 at 2 ns; code 47 at ss reads -0.09% there and -1.31% at 0.5 ns. It then reads
+eight periods at 5 uA from 12 us, after the level block has settled. At ff_hot, 125 C and
+1.98 V the drift is +2.27% at 0.25 ns (+2.29% at 0.5 ns) against ±2%, so the row fails
+there. At ff the frequency rises both with temperature and with supply, and the two add at
+that point: the other ff points give +0.23% (-40 C, 1.62 V), +1.07% (-40 C, 1.98 V) and
++1.54% (125 C, 1.62 V) at 0.5 ns. At ss_cold the drift lies from -1.81% (125 C, 1.62 V) to
++1.94% (-40 C, 1.98 V) at 0.25 ns, inside the limit, and the other two points give -1.08%
+(125 C, 1.98 V) and +1.01% (-40 C, 1.62 V) at 0.5 ns; read from 6 us, as the bench does,
+the 125 C, 1.62 V point gives -2.10%. tt was not rerun. Halving the step from 0.5 to
+0.25 ns moves each frequency read from 12 us by at most 0.06%; the trim decks ran at
+0.5 ns only. The trim bench's own 2 ns step is not converged either (code 47 above), and
+the sweep deck's 2 ns step reads 10 uA at tt 1.9% higher than a 0.5 ns step; the design
+failures record (Time step of the frequency benches) gives the figures and the rows judged
+on these steps.
 
 Three circuit faults are planted, each a patch that the run applies to a copy, and all
 three are caught by function_typical: input_mirror_length (the input mirror's output
