@@ -11,8 +11,8 @@ I_sw = A (m I_T + k I_PTAT), with I_T = V_REF/R_bias and A = 4, is steered whole
 pair into R_eq or into a dummy, so the swing I_sw R_eq is a ratio of res_high_po unit
 counts times the 0.2 V reference, plus a PTAT share. A decision pair with resistor loads
 drives the switches, and V_HYST is the swing less the share that the decision needs. A
-6-bit trim bus moves the tap of R_bias in steps of 0.59%, so that the gain can be trimmed
-to within ±0.75% at 27 C and 1.8 V.
+6-bit trim bus moves the tap of R_bias in steps of 0.59% of its value at code 32, so that
+the gain can be trimmed to within ±0.75% at 27 C and 1.8 V.
 
 This datasheet describes the third cut. The specification describes the mirror gain as a
 PMOS ratio. Here it is an NMOS fold: the bias block's PMOS outputs feed m I_T + k I_PTAT

@@ -315,10 +315,10 @@ model first. `make test` runs the tcltest suite, then the sign-off of the conver
 that of the core beside it, and its last line is 'N passed, N failed'. On a clean clone
 with 8 cores and an empty HOME it took 87 min 3 s of wall time and 613 CPU-minutes (restart
 run of 2026-12-26, commit 985a760); the run of commit 09cc0fc took 50 min 33 s on the
-machine of that day, and a second clean-clone run of commit 413f130 took 98 min 13 s and
-693 CPU-minutes on this one, with the same figures. All are over the 30 minutes and 240
-CPU-minutes that CI aims at. The threshold bench's run at each corner took 20 to 22
-minutes in the first of those runs and 25 to 27 minutes in the second, far over the 5
+machine of that day, and clean-clone runs of commit 413f130 and of commit f9c03fa took
+98 min 13 s and 693 CPU-minutes, and 91 min 1 s and 645 CPU-minutes, on this one, with the
+same figures. All are over the 30 minutes and 240 CPU-minutes that CI aims at. The
+threshold bench's run at each corner took 20 to 27 minutes in those runs, far over the 5
 minutes that one ngspice run should take and close to the 30 minutes after which
 `signoff` stops a run. Nearly all of it is the
 converter's sign-off: the trim and drift benches simulate the extracted core at every
