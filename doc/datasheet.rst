@@ -242,10 +242,10 @@ drift lies from -1.81% (125 C, 1.62 V) to +1.94% (-40 C, 1.98 V) at 0.25 ns, wit
 other two points between at 0.5 ns, inside the limit when read after the level block has
 settled; read from 6 us, as the drift bench does, the 125 C, 1.62 V point gives -2.10%.
 Halving the step from 0.5 to 0.25 ns moves each of these frequencies by at most 0.06%. The
-other frequency benches step by 2 to 5 ns as well: at tt, code 32 and 10 uA the sweep
-reads 6.267 MHz at 2 ns (run of commit 985a760) and 6.152 MHz at 0.5 ns (that deck rerun
-by ngspice alone), so the untrimmed gain, gain after trim, nonlinearity, duty cycle and
-f/I figures also rest on steps that are not converged.
+other frequency benches step by 2 to 5 ns as well, and the sweep reads 10 uA at tt 1.9%
+higher at 2 ns than at 0.5 ns, so the untrimmed gain, gain after trim, nonlinearity, duty
+cycle and f/I figures also rest on steps that are not converged (design failures record,
+Time step of the frequency benches).
 
 The output frequency at code 32 before trim, and the intercept of the best-fit line over
 the five currents of the nonlinearity row, are given below for a user who reads the sensor

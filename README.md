@@ -158,22 +158,12 @@ circuit's operating point for it had vrt at 0.39 V instead of 1.11 V. The design
 record has both.
 
 The drift figures in the table come from a 2 ns maximum time step, which is not converged.
-At 27 C and 1.8 V the step check trims at a 0.5 ns step and keeps code 21 at ff (gain
-error -0.002%) and code 49 at ss (-0.31%), where the drift bench of the restart run kept
-18 and 47 at 2 ns; code 47 at ss reads -0.09% there and -1.31% at 0.5 ns. It then reads
-eight periods at 5 uA from 12 us, after the level block has settled. At ff_hot, 125 C and
-1.98 V the drift is +2.27% at 0.25 ns (+2.29% at 0.5 ns) against ±2%, so the row fails
-there. At ff the frequency rises both with temperature and with supply, and the two add at
-that point: the other ff points give +0.23% (-40 C, 1.62 V), +1.07% (-40 C, 1.98 V) and
-+1.54% (125 C, 1.62 V) at 0.5 ns. At ss_cold the drift lies from -1.81% (125 C, 1.62 V) to
-+1.94% (-40 C, 1.98 V) at 0.25 ns, inside the limit, and the other two points give -1.08%
-(125 C, 1.98 V) and +1.01% (-40 C, 1.62 V) at 0.5 ns; read from 6 us, as the bench does,
-the 125 C, 1.62 V point gives -2.10%. tt was not rerun. Halving the step from 0.5 to
-0.25 ns moves each frequency read from 12 us by at most 0.06%; the trim decks ran at
-0.5 ns only. The trim bench's own 2 ns step is not converged either (code 47 above), and
-the sweep deck's 2 ns step reads 10 uA at tt 1.9% higher than a 0.5 ns step; the design
-failures record (Time step of the frequency benches) gives the figures and the rows judged
-on these steps.
+The step check trims at a 0.5 ns step and reads eight periods at 5 uA from 12 us, after
+the level block has settled. The drift at ff_hot, 125 C and 1.98 V is then +2.27% at
+0.25 ns against ±2%, so the row fails there, while ss_cold lies inside, from -1.81% to
++1.94%. The datasheet (Results) gives every point of that check, and the design failures
+record (Time step of the frequency benches) shows that the trim and sweep steps are not
+converged either, with the rows that are judged on them.
 
 Three circuit faults are planted, each a patch that the run applies to a copy, and all
 three are caught by function_typical: input_mirror_length (the input mirror's output
