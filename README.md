@@ -310,7 +310,11 @@ machine of that day, and clean-clone runs of commit 413f130 and of commit f9c03f
 same figures. All are over the 30 minutes and 240 CPU-minutes that CI aims at. The
 threshold bench's run at each corner took 20 to 27 minutes in those runs, far over the 5
 minutes that one ngspice run should take and close to the 30 minutes after which
-`signoff` stops a run. Nearly all of it is the
+`signoff` stops a run. A clean-clone run of commit 80af7ac, whose change from f9c03fa is
+text only, took 101 min 23 s and 688 CPU-minutes and failed (142 passed, 1 failed):
+`signoff` stopped the threshold bench at tt, so decision_headroom, switch_leakage,
+vrt_step, overdrive_share and the core's core_delay gave no value, and the converter's
+sign-off ended SIGNOFF FAIL. Nearly all of it is the
 converter's sign-off: the trim and drift benches simulate the extracted core at every
 corner, sample and temperature, and the threshold bench now runs three temperatures at a
 0.5 ns step at each corner, in both configurations, for the drift rows of the threshold
